@@ -1,0 +1,30 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+LOCKED := $(wildcard signoff/*.limits.toml)
+
+.PHONY: typical check test signoff gmid bench clean
+
+typical:
+	signoff sim signoff/notrect.toml rectifier --corner tt
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
+		echo "signoff run $$config"; signoff run $$config; done
+
+gmid:
+	$(PYTHON) notrect/gmid.py --corner tt
+	$(PYTHON) notrect/gmid.py --corner slow_cold
+
+# one bench at one corner while designing: make bench BENCH=switch CORNER=slow_cold
+BENCH ?= switch
+CORNER ?= tt
+bench:
+	signoff sim signoff/notrect.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,77 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ngspice prints these on a failed analysis, often with exit code 0
+FAILURES = re.compile(
+    r"^(error|.*\berror:|.*timestep too small|.*singular matrix|.*aborted|.*no such vector|"
+    r".*could not find|.*unknown subckt|.*fatal)",
+    re.IGNORECASE,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner that the sign-off tool hands to a command bench."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        try:
+            self.header = Path(environ["SIGNOFF_HEADER"])
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.folder = Path(environ["SIGNOFF_DIR"])
+            self.name = environ["SIGNOFF_CORNER"]
+            self.process = environ["SIGNOFF_PROCESS"]
+            self.temp = float(environ["SIGNOFF_TEMP"])
+            self.vpk = float(environ["SIGNOFF_VPK"])
+            self.vdd = float(environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise SimulationError(f"not run by the sign-off tool: {missing} is not set") from None
+        self.seed = environ.get("SIGNOFF_SEED", "")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    @property
+    def label(self):
+        return f"{self.name} sample {self.seed}" if self.seed else self.name
+
+
+def run(deck_text, folder, name):
+    """Write a deck, run ngspice in batch on one thread, return its log."""
+    folder = Path(folder)
+    deck = folder / f"{name}.spice"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    result = subprocess.run(
+        ["ngspice", "-b", deck.name],
+        cwd=folder,
+        stdin=subprocess.DEVNULL,
+        stdout=subprocess.PIPE,
+        stderr=subprocess.STDOUT,
+        text=True,
+    )
+    log.write_text(result.stdout)
+    bad = [line for line in result.stdout.splitlines() if FAILURES.match(line.strip())]
+    if result.returncode != 0 or bad:
+        detail = bad[0] if bad else f"exit code {result.returncode}"
+        raise SimulationError(f"ngspice failed on {deck}: {detail}")
+    return result.stdout
+
+
+def echoed(log, name):
+    """The value of a `name = number` line that a deck echoed."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+    if not found:
+        raise SimulationError(f"ngspice printed no {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise SimulationError(f"{name} = {found[-1]} is not a number") from None

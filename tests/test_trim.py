@@ -1,0 +1,123 @@
+import math
+
+import numpy as np
+import pytest
+
+from notrect import trim
+
+TOLERANCE = 0.3e-3
+
+
+def ripple(seed=11):
+    # deterministic reading noise, well below the tolerance
+    rng = np.random.default_rng(seed)
+    return rng.uniform(-0.05e-3, 0.05e-3, size=(16, 16))
+
+
+def surface(optimum_a, optimum_b, width_a=1, width_b=1, late_slope=1.0e-3, early_slope=0.6e-3, seed=11):
+    noise = ripple(seed)
+
+    def loss(code, optimum, width):
+        if code < optimum:
+            return late_slope * (optimum - code)
+        return early_slope * max(0, code - (optimum + width - 1))
+
+    def read(code_a, code_b):
+        return 1.66 - loss(code_a, optimum_a, width_a) - loss(code_b, optimum_b, width_b) + noise[code_a, code_b]
+    return read
+
+
+class Counted:
+    def __init__(self, read):
+        self.read = read
+        self.calls = []
+
+    def __call__(self, code_a, code_b):
+        self.calls.append((code_a, code_b))
+        return self.read(code_a, code_b)
+
+
+@pytest.mark.parametrize("optimum", range(16))
+def test_single_optimum_is_found(optimum):
+    other = 15 - optimum
+    read = Counted(surface(optimum, other))
+    result = trim.search(read)
+    assert (result.code_a, result.code_b) == (optimum, other)
+    assert len(read.calls) <= 16
+
+
+@pytest.mark.parametrize("optimum_a, optimum_b", [(11, 3), (3, 11), (0, 15), (15, 0), (7, 7)])
+def test_both_comparator_orders(optimum_a, optimum_b):
+    result = trim.search(surface(optimum_a, optimum_b, late_slope=2e-3, early_slope=2e-3))
+    assert (result.code_a, result.code_b) == (optimum_a, optimum_b)
+
+
+@pytest.mark.parametrize("start, width", [(2, 4), (6, 3), (9, 5), (1, 15), (12, 4)])
+def test_flat_top_keeps_latest_code(start, width):
+    width = min(width, 16 - start)
+    result = trim.search(surface(start, start, width_a=width, width_b=width))
+    assert (result.code_a, result.code_b) == (start, start)
+
+
+def test_gentle_early_side_keeps_latest_code():
+    # early codes lose less than the tolerance per step, so several read as equal
+    result = trim.search(surface(5, 9, late_slope=1.5e-3, early_slope=0.1e-3))
+    assert (result.code_a, result.code_b) == (5, 9)
+
+
+def test_search_order_and_budget():
+    read = Counted(surface(11, 3))
+    result = trim.search(read)
+    assert len(read.calls) == len(set(read.calls)) <= 16
+    assert [(a, b) for a, b, _ in result.evaluations] == read.calls
+
+    # comparator a is searched first with b at code 0, then b with a held
+    first_b = next(index for index, (a, b) in enumerate(read.calls) if b != 0)
+    assert all(b == 0 for _, b in read.calls[:first_b])
+    assert all(a == result.code_a for a, _ in read.calls[first_b:])
+    assert sum(1 for _, b in read.calls if b == 0) <= 8
+    assert result.best_vrec == max(vrec for _, _, vrec in result.evaluations)
+    assert result.best_vrec == pytest.approx(1.66, abs=0.1e-3)
+
+
+@pytest.mark.parametrize("seed", range(20))
+def test_never_more_than_sixteen_readings(seed):
+    rng = np.random.default_rng(seed)
+    values = 1.6 + 0.01 * rng.random((16, 16))
+    read = Counted(lambda a, b: values[a, b])
+    result = trim.search(read)
+    assert len(read.calls) == len(result.evaluations) <= 16
+    assert len(set(read.calls)) == len(read.calls)
+
+
+def test_smaller_budget_is_kept():
+    read = Counted(surface(7, 7))
+    trim.search(read, max_evaluations=10)
+    assert len(read.calls) <= 10
+    with pytest.raises(ValueError):
+        trim.search(surface(7, 7), max_evaluations=17)
+
+
+@pytest.mark.parametrize("later_steps, expected", [(0, (6, 2)), (1, (5, 1)), (2, (4, 0)), (5, (1, 0)), (9, (0, 0))])
+def test_later_steps_move_codes_late(later_steps, expected):
+    result = trim.search(surface(6, 2), later_steps=later_steps)
+    assert (result.code_a, result.code_b) == expected
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf])
+def test_non_finite_reading_raises(bad):
+    def read(code_a, code_b):
+        return bad if (code_a, code_b) == (5, 0) else 1.6
+    with pytest.raises(ValueError):
+        trim.search(read)
+
+
+# Listed miss: a flat top from code 1 to 5 with noise of 0.1 mV. The coarse pass and the walk spend the eight
+# readings of comparator A without reading code 1, so the search keeps code 2, one step early. The rectifier
+# bench steps the held code one later, which covers this case in the product, but the search itself misses it.
+@pytest.mark.xfail(strict=True, reason="listed miss: eight readings run out before code 1 of a noisy flat top")
+def test_noisy_flat_top_finds_its_latest_code():
+    microvolts = [-3012.9, 85.1, 27.8, -79.0, -16.2, -6.7, -697.2, -1107.7,
+                  -1716.8, -2479.7, -2989.6, -3637.5, -4257.6, -4845.2, -5489.3, -5962.4]
+    result = trim.search(lambda code_a, code_b: 1.66 + microvolts[code_a] * 1e-6)
+    assert result.code_a == 1

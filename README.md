@@ -1,0 +1,95 @@
+# notrect
+
+notrect is a hard-macro active AC/DC rectifier in SKY130 for a battery-less, ultrasound-powered neural implant.
+A 1 mm2 piezoelectric receiver resonant near 2.1 MHz (a 1.65 kOhm Thevenin source of 4.2 V open-circuit
+amplitude) drives its two terminals, and the macro charges an external 10 nF in parallel with 2.4 kOhm to VREC,
+about 1.6 V and 1 mW, which also supplies the macro. Every device is a 1.8 V transistor or resistor of the kit.
+The circuits are hand-written SPICE, the trim procedure, measurements and plots are Python.
+
+## Block diagram
+
+```
+          VREC o----------+--------------------------+
+                          |                          |
+              NW1 --> [MP1] <-- G1           G2 --> [MP2] <-- NW2
+                          |                          |
+          AC1 o-----------+                          +-----------o AC2
+                          |                          |
+              AC2 --> [MN1]                  AC1 --> [MN2]
+                          |                          |
+          VSS o-----------+--------------------------+
+
+  comparator A: sense = AC1, ref = VREC, code TA[3:0] -> buffer A -> G1
+  comparator B: sense = AC2, ref = VREC, code TB[3:0] -> buffer B -> G2
+  body bias A: NW1 = max(AC1, VREC)       body bias B: NW2 = max(AC2, VREC)
+```
+
+The power stage is a bridge of two comparator-driven PMOS high-side switches and two cross-coupled NMOS low-side
+switches. Each PMOS switch is driven by a self-biased common-gate push-pull comparator, sized by gm/ID
+(`make gmid` prints the kit's gm/ID against current density), through a two-stage tapered buffer. The comparator
+senses the terminal against VREC at the switch's own drain and source. Its output falls while the terminal is
+above VREC and rises at the turn-off threshold, which four binary-weighted trim legs (15 unit instances) move
+earlier in steps of about 4 to 5 mV from a late code 0. A body-bias selector ties each PMOS well to the higher of
+its terminal and VREC. Until the comparator bias runs, a start-up branch holds the comparator output at VREC, so
+the switch stays off and the bridge rectifies passively.
+
+## Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| ac1, ac2 | inout | piezo terminals |
+| vrec | output | rectified output to the external storage capacitor and load, and the macro's supply |
+| vss | ground | ground and substrate |
+| ta0..ta3, tb0..tb3 | input | static trim codes of comparators A and B, tied to vrec for 1 and vss for 0, bit 0 the smallest leg |
+
+## Files
+
+| File | Content |
+|---|---|
+| circuits/notrect.spice | the macro, wiring of the leaves |
+| circuits/notrect_bridge.spice | MP1, MP2 and the cross-coupled MN1, MN2 |
+| circuits/notrect_comparator.spice | common-gate push-pull comparator with its self-bias, start-up and trim legs |
+| circuits/notrect_buffer.spice | two tapered inverters driving a PMOS gate |
+| circuits/notrect_bodybias.spice | cross-coupled PMOS well selector |
+| circuits/notrect_wires.spice | `notrect_routes`, the metal and contact resistance of the conduction paths (1.5 Ohm on each pin, so 3 Ohm on each path), placed by every testbench between the pins and the outside |
+| benches/ | testbenches: plain decks (switch, idle, comparator, bias_start) and Python commands (rectifier, startup) |
+| notrect/ | measurements, trim procedure, deck runner and the gm/ID sweep |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review table and the record of design failures |
+
+## Results
+
+RESULTS_TABLE
+
+## Trim
+
+The rectifier and startup testbenches first run the trim procedure at 27 C and 4.2 V drive with the corner's
+process and mismatch sample, then hold the codes at the corner. Each evaluation starts from VREC precharged to
+0.39 vpk and reads the mean VREC of cycles 10 to 30. Comparator A is searched with B at code 0, then B with A held,
+at most eight readings each: codes 0, 5, 10 and 15, then single steps from the best reading. Among the codes read
+within 0.3 mV of the best reading the lowest (latest turn-off) is kept, and the held code is then stepped one code
+later. That step covers the flat top of VREC against code, on which the best reading can turn off early, and part
+of the legs' drift with temperature. The untrimmed figures use code 0 on both comparators.
+
+## Sign-off
+
+`signoff` (installed on the design machines as `/usr/local/bin/signoff`) is the sign-off tool this project needs.
+It runs every testbench at the corners of `signoff/notrect.limits.toml` and holds each figure to its limit. Only a
+run that ends in `SIGNOFF PASS` is signed off. The current verdict is `SIGNOFF OPEN`: every figure that is not met
+yet, and every part not built yet, stands in `signoff/pending` with its reason.
+
+## Use
+
+| Command | What it runs |
+|---|---|
+| `make` | the rectifier testbench at the typical corner, printing its figures |
+| `make check` | the unit tests and `signoff run` on every configuration in `signoff/` (the test command of CI) |
+| `make gmid` | gm/ID against current density for the comparator's devices at tt and slow_cold |
+| `make bench BENCH=switch CORNER=slow_cold` | one testbench at one corner |
+
+CI (`.ci/run`) installs numpy, scipy, matplotlib and pytest in a virtual environment, runs `make check` and prints
+`signoff/pending`. ngspice 45, signoff and the sky130A PDK come with the machine.
+
+## CPU time
+
+CPU_TABLE

@@ -83,8 +83,9 @@ case stands in ``signoff/pending``.
      - Held codes can turn off early when hot. The legs set a threshold that scales with absolute temperature
        while the offset they cancel does not, so a high code trimmed at 27 C moves about 5 mV earlier at 70 C,
        more than one step, and three random samples rarely reach such codes.
-     - RESULT_R1
-     - COVER_R1
+     - The held code is stepped one code later after the search, about 5 mV. A fast_hot run with a forced
+       3-sigma offset, failing on any repeated turn-on, is not built yet.
+     - own rows ``turn_on_once`` and ``turn_on_every_cycle`` at every corner; the forced-offset run is pending
    * - R2
      - medium
      - An idle current measured at code 0 alone hides the leg current of a part trimmed to high codes.

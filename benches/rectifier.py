@@ -5,7 +5,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from notrect.measure import MeasureError
 from notrect.rectifier import Bench
-from notrect.spice import Corner, SimulationError
+from notrect.spice import Corner, SimulationError, cpu_seconds
 
 
 def report(prefix, figures):
@@ -47,6 +47,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print(f"cpu_s = {cpu_seconds():.1f}")
     except (SimulationError, MeasureError, ValueError) as failure:
         print(f"rectifier: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -75,3 +76,9 @@ def echoed(log, name):
         return float(found[-1])
     except ValueError:
         raise SimulationError(f"{name} = {found[-1]} is not a number") from None
+
+
+def cpu_seconds():
+    """CPU time of this bench and every ngspice run it waited for."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in usage)

@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 
-.PHONY: typical check test signoff gmid bench clean
+.PHONY: typical check test signoff gmid bench results plots clean
 
 typical:
 	signoff sim signoff/notrect.toml rectifier --corner tt
@@ -25,6 +25,13 @@ BENCH ?= switch
 CORNER ?= tt
 bench:
 	signoff sim signoff/notrect.toml $(BENCH) --corner $(CORNER)
+
+# README tables and datasheet plots from the last whole run
+results:
+	$(PYTHON) notrect/results.py build/signoff/notrect
+
+plots:
+	$(PYTHON) notrect/plots.py build/signoff/notrect doc
 
 clean:
 	rm -rf build

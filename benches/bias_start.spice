@@ -53,6 +53,7 @@ else
   echo settled bias below 1 uA, run void
   meas tran void when v(supply)=100
 end
+rusage everything
 .endc
 
 .end

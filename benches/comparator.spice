@@ -102,6 +102,7 @@ if failed = 0
   echo step_min_mv = $&smallest
   echo step_max_mv = $&largest
 end
+rusage everything
 .endc
 
 .end

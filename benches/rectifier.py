@@ -3,22 +3,21 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from notrect.measure import MeasureError
 from notrect.rectifier import Bench
-from notrect.spice import Corner, SimulationError, cpu_seconds
+from notrect.spice import Corner, command
 
 
-def report(prefix, figures):
-    print(f"{prefix}vrec_v = {figures.vrec_v:.5f}")
-    print(f"{prefix}pce_pct = {figures.pce_pct:.3f}")
-    print(f"{prefix}vce_pct = {figures.vce_pct:.3f}")
-    print(f"{prefix}reverse_pct = {figures.reverse_pct:.4f}")
-    print(f"{prefix}p_out_uw = {figures.p_out_uw:.2f}")
-    print(f"{prefix}turn_ons_min = {figures.turn_ons[0]}")
-    print(f"{prefix}turn_ons_max = {figures.turn_ons[1]}")
-    print(f"{prefix}turn_off_late_min_ns = {figures.turn_off_ns[0]:.3f}")
-    print(f"{prefix}turn_off_late_max_ns = {figures.turn_off_ns[1]:.3f}")
-    print(f"{prefix}cycles = {figures.cycles}")
+def report(figures):
+    print(f"vrec_v = {figures.vrec_v:.5f}")
+    print(f"pce_pct = {figures.pce_pct:.3f}")
+    print(f"vce_pct = {figures.vce_pct:.3f}")
+    print(f"reverse_pct = {figures.reverse_pct:.4f}")
+    print(f"p_out_uw = {figures.p_out_uw:.2f}")
+    print(f"turn_ons_min = {figures.turn_ons[0]}")
+    print(f"turn_ons_max = {figures.turn_ons[1]}")
+    print(f"turn_off_late_min_ns = {figures.turn_off_ns[0]:.3f}")
+    print(f"turn_off_late_max_ns = {figures.turn_off_ns[1]:.3f}")
+    print(f"cycles = {figures.cycles}")
 
 
 def main():
@@ -37,7 +36,7 @@ def main():
     print(f"code_a = {result.code_a}")
     print(f"code_b = {result.code_b}")
     print(f"trim_evaluations = {len(result.evaluations)}")
-    report("", trimmed)
+    report(trimmed)
     print(f"reverse_untrimmed_pct = {untrimmed.reverse_pct:.4f}")
     print(f"pce_untrimmed_pct = {untrimmed.pce_pct:.3f}")
     print(f"vce_untrimmed_pct = {untrimmed.vce_pct:.3f}")
@@ -45,9 +44,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-        print(f"cpu_s = {cpu_seconds():.1f}")
-    except (SimulationError, MeasureError, ValueError) as failure:
-        print(f"rectifier: {failure}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(command(main, "rectifier"))

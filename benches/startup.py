@@ -8,7 +8,7 @@ import numpy as np
 from notrect import measure
 from notrect.measure import MeasureError
 from notrect.rectifier import Bench, STARTUP_LIMIT, first_active_turn_on
-from notrect.spice import Corner, SimulationError, cpu_seconds
+from notrect.spice import Corner, SimulationError, command
 
 
 def main():
@@ -46,9 +46,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-        print(f"cpu_s = {cpu_seconds():.1f}")
-    except (SimulationError, MeasureError, ValueError) as failure:
-        print(f"startup: {failure}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(command(main, "startup"))

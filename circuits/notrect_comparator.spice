@@ -1,9 +1,9 @@
 .subckt notrect_comparator sense ref vss nw t0 t1 t2 t3 out
 
 * self-biased current reference
-xmb1 pb pb ref ref sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ gm/ID 11, 1.0 uA; lvt keeps the loop alive at 0.95 V
+xmb1 pb pb ref ref sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ gm/ID 11, 1.0 uA, lvt keeps the loop alive at 0.95 V
 xmb2 nb pb ref ref sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ gm/ID 11, 1.1 uA
-xmb3 pb nb rb vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ gm/ID 23, 1.0 uA; four times xmb4
+xmb3 pb nb rb vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ gm/ID 23, 1.0 uA, four times xmb4
 xmb4 nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ gm/ID 20, 1.1 uA
 xrb rb vss vss sky130_fd_pr__res_high_po w=0.35 l=60   $ about 56 kOhm, sets 1 uA at tt
 

@@ -2,7 +2,10 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
+
+from notrect.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -82,3 +85,14 @@ def cpu_seconds():
     """CPU time of this bench and every ngspice run it waited for."""
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     return sum(item.ru_utime + item.ru_stime for item in usage)
+
+
+def command(main, name):
+    """Run a command testbench: its figures and CPU time, or its reason and a non-zero exit."""
+    try:
+        main()
+    except (SimulationError, MeasureError, ValueError) as failure:
+        print(f"{name}: {failure}", file=sys.stderr)
+        return 1
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0

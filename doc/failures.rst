@@ -41,13 +41,15 @@ Cause: VREC against code is flat at its top, and the highest reading fell on a c
 early. Code 6 read 0.33 mV below it, just outside the 0.3 mV window that keeps the later code.
 
 Fix: the held code is stepped one code later after the search (``TRIM_LATER_STEPS`` in
-``notrect/rectifier.py``). One step costs about 0.5% of reverse charge at tt. The same margin covers part of the
-threshold drift with temperature (case R1 in the design review).
+``notrect/rectifier.py``). In the same testbench at tt, run again, the nominal part moved from code 6 to code 5
+and its reverse charge from 0.18% to 0.47%, and every sample turned off 3.2 ns or more after zero current with
+one turn-on a cycle. The same margin covers part of the threshold drift with temperature (case R1 in the design
+review).
 
 Switch gate held low while the comparator bias was dead
 -------------------------------------------------------
 
-The first startup run at tt passed its row (t90 of 36 us), but the gate waveforms showed G1 below VREC/2 for
+The first startup testbench run at tt (``signoff sim signoff/notrect.toml startup --corner tt``) passed its row (t90 of 36 us), but the gate waveforms showed G1 below VREC/2 for
 9.9 us without a break, from VREC of 0.54 V to 0.9 V. In that time MP1 conducted from VREC back into a low terminal
 on every cycle, which is the start-up hazard of DR1. The first-turn-on detector had also taken the start of that
 stretch for an active turn-on.
@@ -57,17 +59,17 @@ regular-threshold PMOS that pass almost nothing below about 0.8 V. With the bias
 charged the pull-down mirror whenever the terminal rose, and nothing pulled the output up again.
 
 Fix: the start-up pull-up is four long LVT PMOS in series, so the loop starts near 0.5 V, and the start-up node
-now also clamps the pull-down mirror and turns the pull-up on while the bias is dead (xms4, xms5). The comparator
-then works from about 0.66 V at tt and 0.72 V at slow_cold. The long series stack keeps the leak into xms2 small:
-idle current is 14.0 uA at tt and 21.5 uA at fast_hot, against 13.9 and 21.2 uA before (two LVT devices gave
-28 uA at fast_hot). The detector now counts only gate pulses shorter than half a period.
+now also clamps the pull-down mirror and turns the pull-up on while the bias is dead (xms4, xms5). The first
+comparator-driven turn-on then comes at a VREC of 0.61 V at tt and 0.72 V at slow_cold (run R1 in the README).
+The long series stack keeps the leak into xms2 small. The idle testbench gives 14.0 uA at tt and 21.5 uA at
+fast_hot, against 13.9 and 21.2 uA before, where two LVT devices in series gave 28 uA at fast_hot. The detector now counts only gate pulses shorter than half a period.
 
 Code 0 not late at slow_cold
 ----------------------------
 
 With the real body-bias selector on the well, the comparator testbench gives code 0 a static threshold of
-+4.2 mV at slow_cold (-18.9 mV at tt, -35.6 mV at fast_hot), where the plan asks for about -15 mV at every corner
-(DR3). With an ideal max() on the well it read -14.2 mV. Near the threshold neither selector device conducts, so
++4.2 mV at slow_cold (-18.9 mV at tt, -35.6 mV at fast_hot), where the design target is about -15 mV at every
+corner (DR3). With an ideal max() on the well it read -14.2 mV. Near the threshold neither selector device conducts, so
 the well floats and the input devices see a different body voltage.
 
 Not fixed yet. The held turn-off is still late in the rectifier at slow_cold, by 4.8 to 8.7 ns over the nominal run

@@ -59,7 +59,42 @@ the switch stays off and the bridge rectifies passively.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), from run R1: `make check` in a clean clone of
+commit 0851d49 on 2026-12-22, on 8 cores, 14.6 minutes. The table is made by `make results`
+(`notrect/results.py`) from that run's `build/signoff/notrect/spec/values.csv`. Rows with mismatch are judged on
+their three fixed-seed samples alone, so their nominal value is not listed.
+
+| Row | Limit | Unit | tt | slow_cold | fast_hot | From |
+|---|---|---|---|---|---|---|
+| vrec_tt | ≥ 1.3 ≤ 1.9 | V | 1.641 | - | - | schematic |
+| vrec | ≥ 1.3 ≤ 1.9 | V | 1.641 | 1.479 | 1.788 | schematic |
+| pce | ≥ 75 | % | (3 samples 89.8 to 90.28) | (3 samples 90.04 to 90.74) | (3 samples 87.79 to 88.33) | schematic |
+| vce | ≥ 90 | % | (3 samples 95.14 to 95.16) | (3 samples 93.32 to 94.12) | (3 samples 95.43 to 95.45) | schematic |
+| reverse_charge | ≤ 2 | % | (3 samples 0.2737 to 0.4612) | (3 samples 0.4412 to 0.6002) | (3 samples 0.3812 to 0.4183) | schematic |
+| reverse_untrimmed | stretch | % | 4.963 | 3.238 | 8.098 | schematic |
+| startup | ≤ 150 | us | 30.89 | 36.33 | 27.52 | schematic |
+| iq | ≤ 25 | uA | 14.01 | - | - | schematic |
+| ron_total | ≤ 130 | Ohm | 57.63 | 88.03 | 49.41 | schematic |
+| comparator_start | ≥ 0.9 ≤ 1.1 |  | 1 | 1 | 1 | schematic |
+| trim_search | ≤ 0.5 | points | not measured | | | |
+| model_pce | ≤ 3 | points | not measured | | | |
+| pce_typ_stretch | ≥ 88 stretch | % | 90.78 | - | - | schematic |
+| pce_stretch | ≥ 80 stretch | % | 90.78 | 91.14 | 88.85 | schematic |
+| turn_on_once | ≤ 1 |  | 1 | 1 | 1 | schematic |
+| turn_on_every_cycle | ≥ 1 |  | 1 | 1 | 1 | schematic |
+| turn_on_delay | ≤ 2.5 | ns | 1.477 | 2.416 | 0.7579 | schematic |
+| code0_late | ≤ 0 | mV | -18.93 | 4.222 | -35.62 | schematic |
+
+The nominal runs of R1 held codes 5/5 at tt and slow_cold and 6/6 at fast_hot. Their switches turned off 5.8 to 6.5
+ns (tt), 7.2 to 8.0 ns (slow_cold) and 5.0 to 5.7 ns (fast_hot) after zero current, with one turn-on of each switch in
+every cycle, and delivered 1123, 912 and 1331 uW. Start-up became active (first comparator-driven turn-on) at a VREC
+of 0.61 V at tt, 0.72 V at slow_cold and 0.51 V at fast_hot, below the passive plateau. The comparator testbench
+gives steps of 4.8 to 5.4 mV at tt, 3.4 mV at slow_cold and 4.3 to 5.3 mV at fast_hot, and code 0 is not late at
+slow_cold (row `code0_late`, pending). `make plots` draws the figures below from the same run.
+
+![rectifier waveforms at tt](doc/rectifier_tt.png)
+
+![comparator threshold against code](doc/thresholds.png)
 
 ## Trim
 
@@ -92,4 +127,20 @@ CI (`.ci/run`) installs numpy, scipy, matplotlib and pytest in a virtual environ
 
 ## CPU time
 
-CPU_TABLE
+CPU time of each testbench in run R1, from the `cpu_s` figure that the command testbenches print (their own and
+their ngspice runs' CPU time) and, for the plain decks, ngspice's elapsed time on one thread.
+
+| Testbench | Runs | CPU minutes |
+|---|---|---|
+| bias_start | 3 | 0.2 |
+| comparator | 3 | 2.4 |
+| idle | 1 | 0.1 |
+| rectifier | 12 | 83.0 |
+| startup | 3 | 16.8 |
+| switch | 3 | 0.0 |
+| all | 25 | 102.5 |
+
+The whole signoff run took 102 CPU-minutes against the plan's 120 for everything, and the behavioural model's
+trim_model testbench (about 40 CPU-minutes in the plan) is still to come. A rectifier run is one settled run at code
+0, 11 to 15 trim evaluations of 30 cycles and one settled run at the held codes, which
+needed 40 to 110 cycles to settle.

@@ -23,7 +23,7 @@ xms5 g2 st vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218
 * ref-side gate line
 xmd1 g1 g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ gm/ID 10, 2.6 uA
 xmn1 g1 nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ gm/ID 19, 2.6 uA
-xmf g1b g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78   $ gm/ID 10, 2.1 uA into xr1, sets the code 0 offset
+xmf g1b g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.35 ad=0.3335 as=0.3335 pd=2.88 ps=2.88   $ gm/ID 10, 1.5 uA, 0.6 uA short of the 15 legs, so code 0 sits late
 xr1 g1b g1 vss sky130_fd_pr__res_high_po w=0.35 l=72   $ about 67 kOhm, 9 mV of gate shift per trim unit
 xmc vss g1b vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 70 fF, holds g1b against the sense edge
 

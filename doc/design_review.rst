@@ -34,14 +34,14 @@ case stands in ``signoff/pending``.
    * - DR3
      - medium
      - Legs only move the turn-off earlier, so a sample whose offset is already early cannot be corrected.
-     - Code 0 lies about 15 mV late.
-     - comparator bench thresholds of codes 0 and 15 at every corner; pce and reverse_charge rows over three
+     - Code 0 lies late at every corner, from -11 mV at slow_cold to -53 mV at fast_hot.
+     - own row ``code0_late`` on the comparator testbench at every corner; pce and reverse_charge rows over three
        samples
    * - DR4
      - medium
      - Binary legs acting on a weak-inversion input compress at high codes.
      - Steps near 4 mV, each within 30% of the others, by the design of the legs.
-     - comparator bench ``step_min_mv`` and ``step_max_mv``
+     - comparator testbench ``step_min_mv`` and ``step_max_mv``, 3.4 to 5.5 mV over the three corners
    * - DR5
      - medium
      - A 2 mV settling rule leaves enough stored-energy change to move PCE by 0.5 points.

@@ -60,20 +60,23 @@ charged the pull-down mirror whenever the terminal rose, and nothing pulled the 
 
 Fix: the start-up pull-up is four long LVT PMOS in series, so the loop starts near 0.5 V, and the start-up node
 now also clamps the pull-down mirror and turns the pull-up on while the bias is dead (xms4, xms5). The first
-comparator-driven turn-on then comes at a VREC of 0.61 V at tt and 0.72 V at slow_cold (run R1 in the README).
+comparator-driven turn-on then comes at a VREC of 0.61 V at tt and 0.72 V at slow_cold (run R2 in the README).
 The long series stack keeps the leak into xms2 small. The idle testbench gives 14.0 uA at tt and 21.5 uA at
 fast_hot, against 13.9 and 21.2 uA before, where two LVT devices in series gave 28 uA at fast_hot. The detector now counts only gate pulses shorter than half a period.
 
 Code 0 not late at slow_cold
 ----------------------------
 
-With the real body-bias selector on the well, the comparator testbench gives code 0 a static threshold of
-+4.2 mV at slow_cold (-18.9 mV at tt, -35.6 mV at fast_hot), where the design target is about -15 mV at every
+In run R1 (``make check`` in a clean clone of commit 0851d49), with the real body-bias selector on the well, the
+comparator testbench gave code 0 a static threshold of +4.2 mV at slow_cold (-18.9 mV at tt, -35.6 mV at fast_hot), where the design target is about -15 mV at every
 corner (DR3). With an ideal max() on the well it read -14.2 mV. Near the threshold neither selector device conducts, so
 the well floats and the input devices see a different body voltage.
 
-Not fixed yet. The held turn-off is still late in the rectifier at slow_cold, by 4.8 to 8.7 ns over the nominal run
-and three mismatch samples, because the turn-off delay there is 5.8 ns. A sample whose offset is early by more than
-that margin cannot be trimmed late. The comparator's own row ``code0_late`` holds code 0 below zero at every corner
-and stands in ``signoff/pending`` until the well is held during the threshold crossing or the code 0 offset is
-moved later.
+Cause: the code 0 offset came from a balance of xmf against the 15 leg units at code 0 that left almost no current
+in xr1, so the floating well alone could move code 0 past zero.
+
+Fix: xmf was narrowed from 1.6 to 1.15 um, so it supplies about 0.6 uA less than the 15 legs draw and xr1 carries
+that current the other way at code 0. Code 0 now reads -36.9 mV at tt, -11.2 mV at slow_cold and -53.3 mV at
+fast_hot, and code 15 +37, +40 and +26 mV (run R2 in the README). The comparator's own row ``code0_late`` holds
+code 0 below zero at every corner. The turn-on delay at slow_cold fell from 2.42 to 1.87 ns with it. At fast_hot
+the nominal part and its samples were held at codes 6 to 9, so six or more codes, about 30 mV, remain above them.

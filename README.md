@@ -29,7 +29,7 @@ switches. Each PMOS switch is driven by a self-biased common-gate push-pull comp
 (`make gmid` prints the kit's gm/ID against current density), through a two-stage tapered buffer. The comparator
 senses the terminal against VREC at the switch's own drain and source. Its output falls while the terminal is
 above VREC and rises at the turn-off threshold, which four binary-weighted trim legs (15 unit instances) move
-earlier in steps of about 4 to 5 mV from a late code 0. A body-bias selector ties each PMOS well to the higher of
+earlier in steps of 3.4 to 5.5 mV from a late code 0. A body-bias selector ties each PMOS well to the higher of
 its terminal and VREC. Until the comparator bias runs, a start-up branch holds the comparator output at VREC, so
 the switch stays off and the bridge rectifies passively.
 
@@ -59,38 +59,39 @@ the switch stays off and the bridge rectifies passively.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from run R1: `make check` in a clean clone of
-commit 0851d49 on 2026-12-22, on 8 cores, 14.6 minutes. The table is made by `make results`
+Every figure below is from the schematic (no block is drawn yet), from run R2: `make check` in a clean clone of
+commit bb3b240 on 2026-12-22, on 8 cores, 12.2 minutes. The table is made by `make results`
 (`notrect/results.py`) from that run's `build/signoff/notrect/spec/values.csv`. Rows with mismatch are judged on
 their three fixed-seed samples alone, so their nominal value is not listed.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|---|---|
-| vrec_tt | ≥ 1.3 ≤ 1.9 | V | 1.641 | - | - | schematic |
-| vrec | ≥ 1.3 ≤ 1.9 | V | 1.641 | 1.479 | 1.788 | schematic |
-| pce | ≥ 75 | % | (3 samples 89.8 to 90.28) | (3 samples 90.04 to 90.74) | (3 samples 87.79 to 88.33) | schematic |
-| vce | ≥ 90 | % | (3 samples 95.14 to 95.16) | (3 samples 93.32 to 94.12) | (3 samples 95.43 to 95.45) | schematic |
-| reverse_charge | ≤ 2 | % | (3 samples 0.2737 to 0.4612) | (3 samples 0.4412 to 0.6002) | (3 samples 0.3812 to 0.4183) | schematic |
-| reverse_untrimmed | stretch | % | 4.963 | 3.238 | 8.098 | schematic |
-| startup | ≤ 150 | us | 30.89 | 36.33 | 27.52 | schematic |
-| iq | ≤ 25 | uA | 14.01 | - | - | schematic |
+| vrec_tt | ≥ 1.3 ≤ 1.9 | V | 1.643 | - | - | schematic |
+| vrec | ≥ 1.3 ≤ 1.9 | V | 1.643 | 1.478 | 1.783 | schematic |
+| pce | ≥ 75 | % | (3 samples 89.81 to 90.38) | (3 samples 90.07 to 90.69) | (3 samples 87.8 to 88.3) | schematic |
+| vce | ≥ 90 | % | (3 samples 95.11 to 95.17) | (3 samples 93.39 to 93.86) | (3 samples 95.42 to 95.45) | schematic |
+| reverse_charge | ≤ 2 | % | (3 samples 0.2523 to 0.3488) | (3 samples 0.5295 to 0.6519) | (3 samples 0.3955 to 0.6848) | schematic |
+| reverse_untrimmed | stretch | % | 10.04 | 6.913 | 13.94 | schematic |
+| startup | ≤ 150 | us | 31.09 | 36.32 | 27.31 | schematic |
+| iq | ≤ 25 | uA | 13.99 | - | - | schematic |
 | ron_total | ≤ 130 | Ohm | 57.63 | 88.03 | 49.41 | schematic |
 | comparator_start | ≥ 0.9 ≤ 1.1 |  | 1 | 1 | 1 | schematic |
 | trim_search | ≤ 0.5 | points | not measured | | | |
 | model_pce | ≤ 3 | points | not measured | | | |
-| pce_typ_stretch | ≥ 88 stretch | % | 90.78 | - | - | schematic |
-| pce_stretch | ≥ 80 stretch | % | 90.78 | 91.14 | 88.85 | schematic |
+| pce_typ_stretch | ≥ 88 stretch | % | 90.88 | - | - | schematic |
+| pce_stretch | ≥ 80 stretch | % | 90.88 | 91.1 | 88.74 | schematic |
 | turn_on_once | ≤ 1 |  | 1 | 1 | 1 | schematic |
 | turn_on_every_cycle | ≥ 1 |  | 1 | 1 | 1 | schematic |
-| turn_on_delay | ≤ 2.5 | ns | 1.477 | 2.416 | 0.7579 | schematic |
-| code0_late | ≤ 0 | mV | -18.93 | 4.222 | -35.62 | schematic |
+| turn_on_delay | ≤ 2.5 | ns | 0.986 | 1.871 | 0.2514 | schematic |
+| code0_late | ≤ 0 | mV | -36.91 | -11.15 | -53.31 | schematic |
 
-The nominal runs of R1 held codes 5/5 at tt and slow_cold and 6/6 at fast_hot. Their switches turned off 5.8 to 6.5
-ns (tt), 7.2 to 8.0 ns (slow_cold) and 5.0 to 5.7 ns (fast_hot) after zero current, with one turn-on of each switch in
-every cycle, and delivered 1123, 912 and 1331 uW. Start-up became active (first comparator-driven turn-on) at a VREC
-of 0.61 V at tt, 0.72 V at slow_cold and 0.51 V at fast_hot, below the passive plateau. The comparator testbench
-gives steps of 4.8 to 5.4 mV at tt, 3.4 mV at slow_cold and 4.3 to 5.3 mV at fast_hot, and code 0 is not late at
-slow_cold (row `code0_late`, pending). `make plots` draws the figures below from the same run.
+The nominal runs of R2 held codes 9/9 at tt and slow_cold and 8/9 at fast_hot. Their switches turned off 4.2 to 4.8
+ns (tt), 8.0 to 8.8 ns (slow_cold) and 5.3 to 10.7 ns (fast_hot) after zero current, with one turn-on of each switch
+in every cycle, and delivered 1125, 911 and 1325 uW. Over the nine mismatch samples the earliest turn-off was 3.3 ns
+after zero current. Start-up became active (first comparator-driven turn-on) at a VREC of 0.61 V at tt, 0.72 V at
+slow_cold and 0.51 V at fast_hot, below the passive plateau. The comparator testbench gives trim steps of 4.8 to
+5.1 mV at tt, 3.4 to 3.5 mV at slow_cold and 4.8 to 5.5 mV at fast_hot, and a turn-off threshold at code 15 of
++37, +40 and +26 mV. `make plots` draws the figures below from the same run.
 
 ![rectifier waveforms at tt](doc/rectifier_tt.png)
 
@@ -127,7 +128,7 @@ CI (`.ci/run`) installs numpy, scipy, matplotlib and pytest in a virtual environ
 
 ## CPU time
 
-CPU time of each testbench in run R1, from the `cpu_s` figure that the command testbenches print (their own and
+CPU time of each testbench in run R2, from the `cpu_s` figure that the command testbenches print (their own and
 their ngspice runs' CPU time) and, for the plain decks, ngspice's elapsed time on one thread.
 
 | Testbench | Runs | CPU minutes |
@@ -135,12 +136,12 @@ their ngspice runs' CPU time) and, for the plain decks, ngspice's elapsed time o
 | bias_start | 3 | 0.2 |
 | comparator | 3 | 2.4 |
 | idle | 1 | 0.1 |
-| rectifier | 12 | 83.0 |
-| startup | 3 | 16.8 |
+| rectifier | 12 | 67.7 |
+| startup | 3 | 13.8 |
 | switch | 3 | 0.0 |
-| all | 25 | 102.5 |
+| all | 25 | 84.2 |
 
-The whole signoff run took 102 CPU-minutes against the plan's 120 for everything, and the behavioural model's
+The whole signoff run took 84 CPU-minutes against the plan's 120 for everything, and the behavioural model's
 trim_model testbench (about 40 CPU-minutes in the plan) is still to come. A rectifier run is one settled run at code
-0, 11 to 15 trim evaluations of 30 cycles and one settled run at the held codes, which
-needed 40 to 110 cycles to settle.
+0, 11 to 15 trim evaluations of 30 cycles and one settled run at the held codes, which needed 40 to 110 cycles to
+settle.

@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -99,7 +99,6 @@ class Figures:
     cycles: int
     turn_ons: tuple
     turn_off_ns: tuple
-    notes: list = field(default_factory=list)
 
 
 class Bench:

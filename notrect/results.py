@@ -21,7 +21,7 @@ def limits():
                 bound.append(f"≤ {row['max']:g}")
             if row.get("stretch"):
                 bound.append("stretch")
-            rows[row["name"]] = (row.get("about", row["name"]), " ".join(bound), row.get("unit", ""))
+            rows[row["name"]] = (" ".join(bound), row.get("unit", ""))
     return rows
 
 
@@ -53,7 +53,7 @@ def results_table(run):
         "| Row | Limit | Unit | tt | slow_cold | fast_hot | From |",
         "|---|---|---|---|---|---|---|",
     ]
-    for name, (about, bound, unit) in limits().items():
+    for name, (bound, unit) in limits().items():
         entries = table.get(name)
         if not entries:
             lines.append(f"| {name} | {bound} | {unit} | not measured | | | |")

@@ -70,17 +70,6 @@ def run(deck_text, folder, name):
     return result.stdout
 
 
-def echoed(log, name):
-    """The value of a `name = number` line that a deck echoed."""
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
-    if not found:
-        raise SimulationError(f"ngspice printed no {name}")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise SimulationError(f"{name} = {found[-1]} is not a number") from None
-
-
 def cpu_seconds():
     """CPU time of this bench and every ngspice run it waited for."""
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]

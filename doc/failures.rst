@@ -7,23 +7,23 @@ schematic at the corner named, from the runs named in each entry.
 Comparator bias dead after a slow VREC ramp
 -------------------------------------------
 
-Seen at slow_cold in the bias_start testbench, before the start-up branch existed: after VREC was ramped from 0
-to 1.3 V over 100 us the self-biased reference stayed at its zero-current state, and the bias ended at 4.5e-5 of
-the value that a forced and released run settles to.
+Seen in a standalone ngspice run of the bias_start testbench at slow_cold with the start-up branch taken out:
+after VREC was ramped from 0 to 1.3 V over 100 us the self-biased reference stayed at its zero-current state, and
+the bias ended at 4.5e-5 of the value that a forced and released run settles to.
 
 Cause: the self-biased loop (xmb1 to xmb4 with xrb) has a stable state with no current, and a slow supply ramp
 gives no kick out of it.
 
-Fix: a start-up branch (xms0 to xms3) pulls the PMOS mirror gate down while the NMOS bias line is low and turns
-itself off once the bias runs. The ratio is 1.000 at tt, slow_cold and fast_hot afterwards
-(``signoff sim signoff/notrect.toml bias_start --corner CORNER``).
+Fix: a start-up branch (xms0 to xms3, later with xms4 to xms7) pulls the PMOS mirror gate down while the NMOS
+bias line is low and turns itself off once the bias runs. The ratio is 1.00 at tt, slow_cold and fast_hot in
+run R2 (README).
 
 Turn-off delay dropped when it was negative
 -------------------------------------------
 
 The comparator testbench first printed ``t_off_ns`` only for a positive delay. With the real body-bias selector
 on the well, the gate rose about 2.2 ns before the sense voltage reached the threshold read on the slow ramp, so
-the figure was left out at tt.
+the figure was left out at tt (``signoff sim signoff/notrect.toml comparator --corner tt``).
 
 Cause: the well is coupled up by the terminal edge and the dynamic turn-off point differs from the static one.
 A negative delay is a real result and not a failed measurement.

@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 
-.PHONY: typical check test signoff gmid bench results plots clean
+.PHONY: typical check test signoff gmid bench results plots crossings mismatch clean
 
 typical:
 	signoff sim signoff/notrect.toml rectifier --corner tt
@@ -28,10 +28,18 @@ bench:
 
 # README tables and datasheet plots from the last whole run
 results:
-	$(PYTHON) notrect/results.py build/signoff/notrect
+	$(PYTHON) notrect/results.py build/signoff/notrect --prediction doc/turn_off_prediction.rst
 
 plots:
 	$(PYTHON) notrect/plots.py build/signoff/notrect doc
+
+# each block's shortest testbench, nominal, at the crossings of the specification's ranges (outside CI)
+crossings:
+	$(PYTHON) notrect/crossings.py --jobs 4
+
+# the rectifier testbench over 30 mismatch samples at fast_hot and at ss, 70 C, low drive (outside CI)
+mismatch:
+	$(PYTHON) notrect/mismatch.py --jobs 6
 
 clean:
 	rm -rf build

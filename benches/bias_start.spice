@@ -9,7 +9,7 @@ vmeter ref refpin 0
 
 * terminal held low, so the ref pin carries only the bias branches
 rsense sense 0 1.65k
-xwell sense refpin nw notrect_bodybias
+xwell sense refpin nw 0 notrect_bodybias
 
 xcomp sense refpin 0 nw 0 0 0 0 out notrect_comparator
 xbuffer out gate ref 0 notrect_buffer

@@ -1,22 +1,26 @@
-comparator thresholds, delays and quiescent current with the buffer as load
+comparator static threshold of every code and quiescent current, at the operating vrec
+
+* the ideal bridge's vrec for the corner's drive
+.param vop={0.39*vpk}
 
 * supply through the vrec route
-vsup supply 0 {vdd}
+vsup supply 0 {vop}
 rsup supply ref 10
 vmeter ref refpin 0
 
 * sense through the piezo source resistance and the terminal capacitance
 vsense drive 0 pwl(
-+ 0 {vdd-0.3} 1.5u {vdd-0.3}
-+ 1.508u {vdd+0.1} 2.5u {vdd+0.1}
-+ 2.5667u {vdd-0.1} 3u {vdd-0.1}
-+ 4u {vdd+0.08} 5u {vdd+0.08}
-+ 125u {vdd-0.04})
++ 0 0 1u 0
++ 1.05u {vop+0.12} 3u {vop+0.12}
++ 9u {vop-0.06})
 rsense drive sense 1.65k
 csense sense 0 1p
 
-* well selector as in the macro
-xwell sense refpin nw notrect_bodybias
+* The well is held at vrec, where the selector sets it in every negative half cycle of the macro. With the
+* selector alone the well floats near the threshold and the reading depends on the run's history. The
+* switch's terminals are held at vrec so that it never conducts.
+vwell nw refpin 0
+xbridge refpin 0 refpin 0 gate refpin nw refpin notrect_bridge
 bdiff diff 0 v=v(sense)-v(ref)
 
 vt0 t0 0 0
@@ -25,12 +29,9 @@ vt2 t2 0 0
 vt3 t3 0 0
 
 xcomp sense refpin 0 nw t0 t1 t2 t3 out notrect_comparator
-xbuffer out gate ref 0 notrect_buffer
-* gate of the pmos switch, from the bridge's gate charge at tt
-cgate gate 0 70f
+xbuffer out gate refpin 0 notrect_buffer
 
-* idle until 1.5 us with sense 0.3 V below ref, turn-on at 1.5 us (50 mV/ns),
-* turn-off at 2.5 us (3 mV/ns), then a 1 mV/us ramp from +80 to -40 mV from 5 us
+* idle until 1 us with sense low, on from 1 us, then a 30 mV/us ramp from +120 to -60 mV
 .control
 set num_threads=1
 save v(diff) v(gate) v(supply) i(vmeter)
@@ -40,7 +41,6 @@ let supplyv = op1.v(supply)
 let half = supplyv / 2
 let thresholds = vector(16)
 let failed = 0
-let level = 0
 let code = 0
 while code < 16
   let bit0 = code % 2
@@ -51,11 +51,20 @@ while code < 16
   alter vt1 dc = $&bit1 * $&supplyv
   alter vt2 dc = $&bit2 * $&supplyv
   alter vt3 dc = $&bit3 * $&supplyv
+  tran 2n 9u 0 2n
 
-  * threshold on the slow ramp
-  tran 20n 125u 0 20n
+  * idle current at code 0 and code 15, where the legs draw the most from g1
+  if code = 0 or code = 15
+    let quiescent = -1
+    meas tran quiescent avg i(vmeter) from=0.5u to=1u
+    if quiescent > 0
+      let iq = quiescent * 1e6
+      echo iq_code{$&code}_ua = $&iq
+    end
+  end
+
   let crossing = -1
-  meas tran crossing when v(gate)=$&half rise=1 from=4.5u
+  meas tran crossing when v(gate)=$&half rise=1 from=3u
   if crossing < 0
     echo threshold of code $&code not found
     let const.failed = 1
@@ -64,32 +73,6 @@ while code < 16
     let const.thresholds[code] = threshold * 1000
     let value = threshold * 1000
     echo threshold_code{$&code}_mv = $&value
-  end
-
-  * idle current and both delays at code 0, with a fine time step
-  if code = 0
-    let const.level = threshold
-    tran 10p 2.7u 0 50p
-    let quiescent = -1
-    meas tran quiescent avg i(vmeter) from=1u to=1.5u
-    if quiescent > 0
-      let iq = quiescent * 1e6
-      echo iq_ua = $&iq
-    end
-    let delay = -1
-    meas tran delay trig v(diff) val=0 rise=1 from=1.4u targ v(gate) val=$&half fall=1 from=1.4u
-    if delay > -1e-6
-      let ton = delay * 1e9
-      echo t_on_ns = $&ton
-    end
-    if const.failed = 0
-      let delay = -1
-      meas tran delay trig v(diff) val=$&level fall=1 from=2.4u targ v(gate) val=$&half rise=1 from=2.4u
-      if delay > -1e-6
-        let toff = delay * 1e9
-        echo t_off_ns = $&toff
-      end
-    end
   end
   let const.code = code + 1
 end
@@ -101,6 +84,8 @@ if failed = 0
   let largest = vecmax(steps)
   echo step_min_mv = $&smallest
   echo step_max_mv = $&largest
+  let spread = largest / smallest
+  echo step_spread = $&spread
 end
 rusage everything
 .endc

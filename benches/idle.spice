@@ -23,4 +23,10 @@ rpiezo15 piezo15 ac1_15 1.65k
 .meas tran iq_code0_ua param='-i_code0*1e6'
 .meas tran iq_code15_ua param='-i_code15*1e6'
 .meas tran iq_ua param='max(-i_code0, -i_code15)*1e6'
+
+* start-up node of each comparator
+.meas tran st_code0_a_v max v(xdut0.xcompa.st) from=15u to=20u
+.meas tran st_code0_b_v max v(xdut0.xcompb.st) from=15u to=20u
+.meas tran st_code15_a_v max v(xdut15.xcompa.st) from=15u to=20u
+.meas tran st_code15_b_v max v(xdut15.xcompb.st) from=15u to=20u
 .end

@@ -17,6 +17,8 @@ def report(figures):
     print(f"turn_ons_max = {figures.turn_ons[1]}")
     print(f"turn_off_late_min_ns = {figures.turn_off_ns[0]:.3f}")
     print(f"turn_off_late_max_ns = {figures.turn_off_ns[1]:.3f}")
+    print(f"turn_off_late_a_ns = {figures.turn_off_mean_ns[0]:.3f}")
+    print(f"turn_off_late_b_ns = {figures.turn_off_mean_ns[1]:.3f}")
     print(f"cycles = {figures.cycles}")
 
 

@@ -8,8 +8,8 @@ iforce ac2_pin ac1_pin dc 1m
 
 xroutes ac1_pin ac2_pin vrec_pin vss_pin ac1 ac2 vrec vss notrect_routes
 xbridge ac1 ac2 vrec vss g1 g2 nw1 nw2 notrect_bridge
-xbias1 ac1 vrec nw1 notrect_bodybias
-xbias2 ac2 vrec nw2 notrect_bodybias
+xbias1 ac1 vrec nw1 vss notrect_bodybias
+xbias2 ac2 vrec nw2 vss notrect_bodybias
 
 * gates as the buffers hold them
 rg1 g1 vss 100

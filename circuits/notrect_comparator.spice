@@ -1,8 +1,8 @@
 .subckt notrect_comparator sense ref vss nw t0 t1 t2 t3 out
 
 * self-biased current reference
-xmb1 pb pb ref ref sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ gm/ID 11, 1.0 uA, lvt keeps the loop alive at 0.95 V
-xmb2 nb pb ref ref sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ gm/ID 11, 1.1 uA
+xmb1 pb pb ref ref sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ gm/ID 11, 1.0 uA, lvt keeps the loop alive at 0.95 V, 32 um2 because the pair's offset scales the trim step
+xmb2 nb pb ref ref sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ gm/ID 11, 1.0 uA
 xmb3 pb nb rb vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ gm/ID 23, 1.0 uA, four times xmb4
 xmb4 nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ gm/ID 20, 1.1 uA
 xrb rb vss vss sky130_fd_pr__res_high_po w=0.35 l=60   $ about 56 kOhm, sets 1 uA at tt
@@ -15,7 +15,7 @@ xms0 sx1 nb ref ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 p
 xms6 sx2 nb sx1 ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as xms0
 xms7 sx3 nb sx2 ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as xms0
 xms1 st nb sx3 ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as xms0
-xms2 st nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ holds st low once nb is up
+xms2 st nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ holds st low once nb is up, 4 um so that st stays below 0.1 V at ff, 0 C with res high
 xms3 pb st vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ off in operation
 xms4 m st vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ off in operation
 xms5 g2 st vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ off in operation
@@ -23,19 +23,19 @@ xms5 g2 st vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218
 * ref-side gate line
 xmd1 g1 g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ gm/ID 10, 2.6 uA
 xmn1 g1 nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ gm/ID 19, 2.6 uA
-xmf g1b g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.35 ad=0.3335 as=0.3335 pd=2.88 ps=2.88   $ gm/ID 10, 1.5 uA, 0.6 uA short of the 15 legs, so code 0 sits late
+xmf g1b g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ gm/ID 16, 2.0 uA or about 15 units, which centres the range, 7 um2 since its offset moves g1b one for one
 xr1 g1b g1 vss sky130_fd_pr__res_high_po w=0.35 l=72   $ about 67 kOhm, 9 mV of gate shift per trim unit
 xmc vss g1b vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 70 fF, holds g1b against the sense edge
 
 * common-gate input and pull-down mirror
-xmi1 m g1b sense nw sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ gm/ID 12, 6.4 uA at threshold, from sense
-xmnm m m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ gm/ID 13, 6.4 uA
-xmno out m vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ gm/ID 13, 20 uA at threshold only
+xmi1 m g1b sense nw sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ gm/ID 15, 5.4 uA at threshold, from sense
+xmnm m m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ gm/ID 11, long for matching
+xmno out m vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ gm/ID 11, 18 uA at threshold only
 
 * sense-side gate line and pull-up
-xmd2 g2 g2 sense nw sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ gm/ID 9, 4.0 uA from sense
+xmd2 g2 g2 sense nw sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ gm/ID 12, 3.6 uA from sense, same length as xmpo so the pull-up does not grow with the corner
 xmn2 g2 nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ gm/ID 19, 4.0 uA
-xmpo out g2 ref ref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ gm/ID 9, 20 uA at threshold only
+xmpo out g2 ref ref sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ gm/ID 11, 18 uA at threshold only
 
 * trim legs
 * Each unit steers its current either through xr1 (bit 0) or straight into g1 (bit 1), so the

@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +9,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -17,8 +18,8 @@ def read_wrdata(path, names):
         raise MeasureError(f"{path}: empty file")
 
     header = [name.lower() for name in lines[0]]
-    if header[0] != "time":
-        raise MeasureError(f"{path}: first column is not time (written without wr_vecnames?)")
+    if header[0] != scale:
+        raise MeasureError(f"{path}: first column is not {scale} (written without wr_vecnames?)")
     if len(set(header)) != len(header):
         raise MeasureError(f"{path}: repeated column names (written without wr_singlescale?)")
     columns = {}
@@ -45,9 +46,9 @@ def read_wrdata(path, names):
     time = data[:, 0]
     if not np.all(np.diff(time) > 0):
         row = int(np.nonzero(np.diff(time) <= 0)[0][0]) + 3
-        raise MeasureError(f"{path}:{row}: time does not increase")
+        raise MeasureError(f"{path}:{row}: {scale} does not increase")
 
-    result = {"time": time.copy()}
+    result = {scale: time.copy()}
     for name, index in columns.items():
         result[name] = data[:, index].copy()
     return result
@@ -282,3 +283,67 @@ def turn_off_vs_zero_current(time, v_gate, vrec, i_switch, t_start, t_end):
 def turn_off_range(time, v_gate, vrec, i_switch, t_start, t_end):
     lateness = turn_off_vs_zero_current(time, v_gate, vrec, i_switch, t_start, t_end)
     return min(lateness), max(lateness)
+
+
+@dataclass(frozen=True)
+class GateLow:
+    gate: str
+    start: float
+    end: float
+    vrec: float
+
+    @property
+    def length(self):
+        return self.end - self.start
+
+
+def _zero_between(time, value, index):
+    fraction = value[index] / (value[index] - value[index + 1])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+
+def gate_low_stretches(time, v_gate, vrec, gate=""):
+    """Each stretch with the gate below vrec/2, with the highest vrec within it.
+
+    A stretch that is still open at either end of the record is cut there.
+    """
+    time, (v_gate, vrec) = _series(time, v_gate, vrec)
+    margin = v_gate - 0.5 * vrec
+    low = margin < 0
+    bounds = np.concatenate(([0], np.nonzero(low[1:] != low[:-1])[0] + 1, [time.size]))
+    stretches = []
+    for first, stop in zip(bounds[:-1], bounds[1:]):
+        if not low[first]:
+            continue
+        start = float(time[0]) if first == 0 else _zero_between(time, margin, first - 1)
+        end = float(time[-1]) if stop == time.size else _zero_between(time, margin, stop - 1)
+        peak = max(float(np.max(vrec[first:stop])), *np.interp([start, end], time, vrec))
+        stretches.append(GateLow(gate, start, end, float(peak)))
+    return stretches
+
+
+def _all_gate_low(time, gates, vrec):
+    if not gates:
+        raise MeasureError("no gate waveform")
+    stretches = []
+    for gate, v_gate in gates.items():
+        stretches += gate_low_stretches(time, v_gate, vrec, gate)
+    return stretches
+
+
+def longest_gate_low(time, gates, vrec):
+    """The longest stretch of any gate in gates (name to waveform) below vrec/2."""
+    stretches = _all_gate_low(time, gates, vrec)
+    if not stretches:
+        raise MeasureError("no gate falls below vrec/2")
+    return max(stretches, key=lambda stretch: (stretch.length, stretch.vrec))
+
+
+def worst_gate_low(time, gates, vrec, min_length):
+    """Of the stretches below vrec/2 longer than min_length, the one that reaches the highest vrec, or None."""
+    if not min_length > 0:
+        raise MeasureError(f"bad stretch length {min_length!r} s")
+    stretches = [stretch for stretch in _all_gate_low(time, gates, vrec) if stretch.length > min_length]
+    if not stretches:
+        return None
+    return max(stretches, key=lambda stretch: (stretch.vrec, stretch.length))

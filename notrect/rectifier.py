@@ -3,6 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from notrect import measure, spice, trim
+from notrect.measure import MeasureError
 from notrect.spice import ROOT, SimulationError
 
 FREQUENCY = 2.1e6
@@ -29,6 +30,13 @@ MEASURE_CYCLES = 20
 STARTUP_LIMIT = 250e-6
 STARTUP_AFTER = 5
 ACTIVE_MIN_VREC = 0.5
+STARTUP_WAVES = ["v(vrec)", "v(xdut.g1)", "v(xdut.g2)"]
+GATES = {"g1": "v(xdut.g1)", "g2": "v(xdut.g2)"}
+
+# reverse current of a switch held low, with its terminal at vss, that makes a long gate-low stretch a hazard
+HAZARD_CURRENT = 10e-6
+HAZARD_SWEEP_TOP = 1.8
+HAZARD_SWEEP_STEP = 0.005
 
 STEP = "0.5n"
 MAX_STEP = "1n"
@@ -42,7 +50,9 @@ def bits(code):
     return ["vrec_m" if code >> bit & 1 else "vss_m" for bit in range(4)]
 
 
-def circuit(corner, code_a, code_b, vpk, temp=None, precharge=None):
+def circuit(corner, code_a, code_b, vpk, temp=None, precharge=None, pins=None):
+    """Macro, routes, piezo source and load; pins, when given, name the eight trim nets instead of codes."""
+    pins = bits(code_a) + bits(code_b) if pins is None else list(pins)
     lines = [
         f"notrect rectifier, {corner.label}",
         f".include {corner.header}",
@@ -57,7 +67,7 @@ def circuit(corner, code_a, code_b, vpk, temp=None, precharge=None):
         "",
         "* macro and its routes",
         "xroutes ac1 ac2 vrec 0 ac1_m ac2_m vrec_m vss_m notrect_routes",
-        "xdut ac1_m ac2_m vrec_m vss_m " + " ".join(bits(code_a) + bits(code_b)) + " notrect",
+        "xdut ac1_m ac2_m vrec_m vss_m " + " ".join(pins) + " notrect",
         "",
         "* piezo source",
         f"vsrc src ac2 sin(0 {vpk:g} {FREQUENCY:g})",
@@ -99,6 +109,7 @@ class Figures:
     cycles: int
     turn_ons: tuple
     turn_off_ns: tuple
+    turn_off_mean_ns: tuple
 
 
 class Bench:
@@ -159,9 +170,12 @@ class Bench:
         # switch a carries the source current while ac1 is high, switch b its negative
         turn_ons = []
         lateness = []
+        means = []
         for gate, current in (("v(xdut.g1)", i_ac), ("v(xdut.g2)", -i_ac)):
             turn_ons += measure.turn_ons_per_cycle(time, data[gate], vrec, PERIOD, start, end)
-            lateness += measure.turn_off_vs_zero_current(time, data[gate], vrec, current, start, end)
+            late = measure.turn_off_vs_zero_current(time, data[gate], vrec, current, start, end)
+            lateness += late
+            means.append(float(np.mean(late)) * 1e9)
         return Figures(
             code_a=code_a,
             code_b=code_b,
@@ -173,6 +187,7 @@ class Bench:
             cycles=cycles,
             turn_ons=(min(turn_ons), max(turn_ons)),
             turn_off_ns=(min(lateness) * 1e9, max(lateness) * 1e9),
+            turn_off_mean_ns=tuple(means),
         )
 
     def read_vrec(self, code_a, code_b):
@@ -193,26 +208,58 @@ class Bench:
     def trim(self):
         return trim.search(self.read_vrec, later_steps=TRIM_LATER_STEPS)
 
-    def startup(self, code_a, code_b, v_final):
-        """From zero charge on every node until VREC passes 90% of the settled value."""
+    def startup(self, code_a, code_b, v_stop, limit=STARTUP_LIMIT):
+        """From zero charge on every node until VREC passes v_stop, then a few periods more."""
         name = self._name(f"startup_{code_a}_{code_b}")
         waves = f"{name}.dat"
-        target = 0.9 * v_final
         body = [
-            "save v(vrec) v(xdut.g1) v(xdut.g2)",
-            f"stop when v(vrec) > {target:.6g}",
-            f"tran {STEP} {STARTUP_LIMIT:.6e} 0 {MAX_STEP} uic",
-            "if time[length(time) - 1] < " + f"{STARTUP_LIMIT * 0.999:.6e}",
+            "save " + " ".join(STARTUP_WAVES),
+            f"stop when v(vrec) > {v_stop:.6g}",
+            f"tran {STEP} {limit:.6e} 0 {MAX_STEP} uic",
+            "if time[length(time) - 1] < " + f"{limit * 0.999:.6e}",
             f"  let t_stop = time[length(time) - 1] + {STARTUP_AFTER * PERIOD:.6e}",
             "  delete all",
             "  stop when time > $&t_stop",
             "  resume",
             "end",
-            f"wrdata {waves} v(vrec) v(xdut.g1) v(xdut.g2)",
+            f"wrdata {waves} " + " ".join(STARTUP_WAVES),
         ]
         deck = circuit(self.corner, code_a, code_b, self.corner.vpk) + control(body)
         spice.run("\n".join(deck), self.corner.folder, name)
-        return measure.read_wrdata(self.corner.folder / waves, ["v(vrec)", "v(xdut.g1)", "v(xdut.g2)"])
+        return measure.read_wrdata(self.corner.folder / waves, STARTUP_WAVES)
+
+    def hazard_vrec(self):
+        """VREC at which a switch with its gate at vss passes HAZARD_CURRENT into its terminal held at vss."""
+        name = self._name("hazard")
+        waves = f"{name}.dat"
+        deck = [
+            f"notrect switch with its gate low, {self.corner.label}",
+            f".include {self.corner.header}",
+            f".include {self.corner.netlist}",
+            "",
+            "* ac1 held at vss as mn1 holds it, mp2 off",
+            "vvrec vrec 0 0",
+            "vac1 ac1 0 0",
+            "vac2 ac2 0 0",
+            "vg1 g1 0 0",
+            "xbridge ac1 ac2 vrec 0 g1 vrec nw1 nw2 notrect_bridge",
+            "xbias1 ac1 vrec nw1 0 notrect_bodybias",
+            "xbias2 ac2 vrec nw2 0 notrect_bodybias",
+        ]
+        body = [
+            "save i(vac1)",
+            f"dc vvrec 0 {HAZARD_SWEEP_TOP:g} {HAZARD_SWEEP_STEP:g}",
+            f"wrdata {waves} i(vac1)",
+        ]
+        spice.run("\n".join(deck + control(body)), self.corner.folder, name)
+        data = measure.read_wrdata(self.corner.folder / waves, ["i(vac1)"], scale="v-sweep")
+        try:
+            return measure.t_cross(data["v-sweep"], data["i(vac1)"], HAZARD_CURRENT)
+        except MeasureError:
+            raise SimulationError(
+                f"the switch with its gate low passes {data['i(vac1)'].max() * 1e6:.3g} uA at most up to "
+                f"{HAZARD_SWEEP_TOP:g} V, never {HAZARD_CURRENT * 1e6:g} uA"
+            ) from None
 
 
 def first_active_turn_on(data):
@@ -235,3 +282,11 @@ def first_active_turn_on(data):
     if not found:
         raise SimulationError("no comparator-driven turn-on during start-up")
     return min(found)
+
+
+def gate_low(data):
+    """Longest gate-low stretch, and the one longer than half a period that reaches the highest VREC."""
+    time = data["time"]
+    vrec = data["v(vrec)"]
+    gates = {gate: data[column] for gate, column in GATES.items()}
+    return measure.longest_gate_low(time, gates, vrec), measure.worst_gate_low(time, gates, vrec, PERIOD / 2)

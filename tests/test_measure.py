@@ -321,3 +321,118 @@ def test_turn_off_missing_raises():
     v_gate = np.full_like(time, 1.6)
     with pytest.raises(MeasureError):
         measure.turn_off_range(time, v_gate, v_gate, switch_current(time, [300e-9]), 0.0, PERIOD)
+
+
+# gate-low stretches during start-up
+
+def on_grid(time, pairs):
+    # resample (time, value) pairs onto one time grid
+    return [np.interp(time, *pair) for pair in pairs]
+
+
+def test_gate_low_stretch_of_known_length():
+    time, v_gate = gate_waveform([(100e-9, 400e-9)], 1)
+    vrec = np.full_like(time, 1.6)
+    (stretch,) = measure.gate_low_stretches(time, v_gate, vrec, "g1")
+    assert stretch.gate == "g1"
+    assert stretch.start == pytest.approx(100.25e-9, abs=1e-12)
+    assert stretch.end == pytest.approx(400.25e-9, abs=1e-12)
+    assert stretch.length == pytest.approx(300e-9, abs=1e-12)
+    assert stretch.vrec == pytest.approx(1.6)
+
+    # slow edges cross vrec/2 at their middle
+    time = np.array([0.0, 100e-9, 200e-9, 500e-9, 600e-9, 700e-9])
+    v_gate = np.array([1.6, 1.6, 0.0, 0.0, 1.6, 1.6])
+    (stretch,) = measure.gate_low_stretches(time, v_gate, np.full_like(time, 1.6))
+    assert (stretch.start, stretch.end) == pytest.approx((150e-9, 550e-9), abs=1e-12)
+
+
+def test_gate_low_takes_highest_vrec_within_the_stretch():
+    # vrec peaks at 0.7 V inside the stretch and is lower at both of its edges
+    time = np.array([0.0, 200e-9, 201e-9, 400e-9, 600e-9, 601e-9, 1e-6])
+    vrec = np.interp(time, [0.0, 400e-9, 1e-6], [0.5, 0.7, 0.6])
+    v_gate = vrec.copy()
+    v_gate[2:5] = 0.0
+    (stretch,) = measure.gate_low_stretches(time, v_gate, vrec)
+    assert stretch.length == pytest.approx(400e-9, abs=1e-11)
+    assert stretch.vrec == pytest.approx(0.7)
+
+
+def test_gate_low_open_at_the_record_ends():
+    time = np.array([0.0, 50e-9, 51e-9, 900e-9, 901e-9, 1e-6])
+    v_gate = np.array([0.0, 0.0, 1.6, 1.6, 0.0, 0.0])
+    stretches = measure.gate_low_stretches(time, v_gate, np.full_like(time, 1.6))
+    edges = [edge for stretch in stretches for edge in (stretch.start, stretch.end)]
+    assert edges == pytest.approx([0.0, 50.5e-9, 900.5e-9, 1e-6], abs=1e-12)
+
+
+def ramp(time):
+    return np.interp(time, [0.0, 3 * PERIOD], [0.5, 0.95])
+
+
+def two_gates():
+    # one long stretch at low vrec, then a shorter one at higher vrec and a short pulse higher still
+    time_a, gate_a = gate_waveform([(100e-9, 400e-9)], 3)
+    time_b, gate_b = gate_waveform([(600e-9, 850e-9), (1200e-9, 1350e-9)], 3)
+    time = np.union1d(time_a, time_b)
+    vrec = ramp(time)
+    gate_a, gate_b = on_grid(time, [(time_a, gate_a), (time_b, gate_b)])
+    # the buffers' rail follows vrec
+    return time, gate_a / 1.6 * vrec, gate_b / 1.6 * vrec, vrec
+
+
+@pytest.mark.parametrize("order", [("g1", "g2"), ("g2", "g1")])
+def test_longest_and_worst_gate_low_over_both_gates(order):
+    time, long_low, high_low, vrec = two_gates()
+    long_gate, high_gate = order
+    gates = {"g1": None, "g2": None}
+    gates[long_gate], gates[high_gate] = long_low, high_low
+
+    longest = measure.longest_gate_low(time, gates, vrec)
+    assert longest.gate == long_gate
+    assert longest.length == pytest.approx(300e-9, rel=1e-3)
+    assert longest.vrec == pytest.approx(ramp(400.25e-9), rel=1e-4)
+
+    # the 150 ns pulse reaches a higher vrec but is shorter than half a period
+    worst = measure.worst_gate_low(time, gates, vrec, PERIOD / 2)
+    assert worst.gate == high_gate
+    assert worst.length == pytest.approx(250e-9, rel=1e-3)
+    assert worst.vrec == pytest.approx(ramp(850.25e-9), rel=1e-4)
+    assert measure.worst_gate_low(time, gates, vrec, 100e-9).length == pytest.approx(150e-9, rel=1e-3)
+
+
+def test_worst_gate_low_is_none_without_a_long_stretch():
+    time, v_gate = gate_waveform([(100e-9, 300e-9)], 1)
+    vrec = np.full_like(time, 1.6)
+    assert measure.worst_gate_low(time, {"g1": v_gate}, vrec, PERIOD / 2) is None
+
+
+def test_gate_low_refuses_bad_input():
+    time, v_gate = gate_waveform([(100e-9, 400e-9)], 1)
+    vrec = np.full_like(time, 1.6)
+    with pytest.raises(MeasureError):
+        measure.longest_gate_low(time, {}, vrec)
+    with pytest.raises(MeasureError):
+        measure.worst_gate_low(time, {}, vrec, PERIOD / 2)
+    with pytest.raises(MeasureError):
+        measure.longest_gate_low(time, {"g1": vrec}, vrec)
+    with pytest.raises(MeasureError):
+        measure.longest_gate_low(time, {"g1": v_gate[:-1]}, vrec)
+    garbled = v_gate.copy()
+    garbled[3] = math.nan
+    with pytest.raises(MeasureError):
+        measure.longest_gate_low(time, {"g1": v_gate, "g2": garbled}, vrec)
+    with pytest.raises(MeasureError):
+        measure.worst_gate_low(time[::-1], {"g1": v_gate}, vrec, PERIOD / 2)
+    with pytest.raises(MeasureError):
+        measure.worst_gate_low(time, {"g1": v_gate}, vrec, 0.0)
+
+
+def test_read_wrdata_of_a_dc_sweep(tmp_path):
+    path = tmp_path / "sweep.dat"
+    path.write_text(" v-sweep i(vac1)\n 0.0 1e-12\n 0.5 2e-6\n 1.0 3e-3\n")
+    data = measure.read_wrdata(path, ["i(vac1)"], scale="v-sweep")
+    assert data["v-sweep"] == pytest.approx([0.0, 0.5, 1.0])
+    assert measure.t_cross(data["v-sweep"], data["i(vac1)"], 10e-6) == pytest.approx(0.5 + 0.5 * 8e-6 / (3e-3 - 2e-6))
+    with pytest.raises(MeasureError, match="time"):
+        measure.read_wrdata(path, ["i(vac1)"])

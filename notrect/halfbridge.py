@@ -1,0 +1,91 @@
+import math
+
+import numpy as np
+
+from notrect import measure
+from notrect.measure import MeasureError
+
+# the specification's reverse charge limit, as a fraction of forward charge
+REVERSE_LIMIT = 0.02
+
+# a code is set while its comparator's terminal is low, a quarter period before the comparator's
+# active half (cycle phase 0 for a, 0.5 for b)
+SWITCH_PHASE = {"a": -0.25, "b": 0.25}
+ACTIVE_START = {"a": 0.0, "b": 0.5}
+
+
+def schedule(codes, warmup):
+    """Code of every cycle: the first code repeated for the warm-up cycles, then one code a cycle."""
+    codes = list(codes)
+    if not codes or warmup < 0:
+        raise ValueError("need at least one code and a non-negative warm-up")
+    for code in codes:
+        if not 0 <= code <= 15:
+            raise ValueError(f"trim code {code} out of range")
+    return [codes[0]] * warmup + codes
+
+
+def bit_pwl(cycles, bit, level, period, half, edge=1e-9):
+    """PWL points of one trim pin: the bit of each cycle's code, switched at the half's phase."""
+    phase = SWITCH_PHASE[half]
+    value = level if cycles[0] >> bit & 1 else 0.0
+    points = [(0.0, value)]
+    for cycle, code in enumerate(cycles[1:], start=1):
+        new = level if code >> bit & 1 else 0.0
+        if new == value:
+            continue
+        t_switch = (cycle + phase) * period
+        points += [(t_switch, value), (t_switch + edge, new)]
+        value = new
+    return " ".join(f"{time:.6e} {volts:.6g}" for time, volts in points)
+
+
+def active_window(cycle, period, half):
+    """The part of a cycle in which one comparator conducts and turns off, up to its next code change."""
+    return (cycle + ACTIVE_START[half]) * period, (cycle + 1 + SWITCH_PHASE[half]) * period
+
+
+def lateness(time, v_gate, vrec, current, t_start, t_end):
+    """First and last turn-off in the window against the end of the conduction lobe (positive is late).
+
+    A code that turns off early chatters: the switch opens, the terminal jumps and it closes again, so
+    the window holds several turn-offs. The lobe is the one that ends nearest the last turn-off.
+    """
+    time, (v_gate, vrec, current) = measure._series(time, v_gate, vrec, current)
+    offs = measure.turn_offs(time, v_gate, vrec, t_start, t_end)
+    if not offs:
+        raise MeasureError(f"no turn-off between {t_start:.6g} and {t_end:.6g} s")
+    ends = measure._conduction_ends(time, current)
+    if ends.size == 0:
+        raise MeasureError("switch current never falls through zero")
+    zero = ends[np.argmin(np.abs(ends - offs[-1]))]
+    return offs[0] - zero, offs[-1] - zero
+
+
+def turn_on_delay(time, v_terminal, vrec, v_gate, t_start, t_end):
+    """Terminal rising through VREC to the gate falling through VREC/2, first of each in the window."""
+    time, (v_terminal, vrec, v_gate) = measure._series(time, v_terminal, vrec, v_gate)
+    crossing = measure.t_cross(time, v_terminal - vrec, 0.0, rising=True, after=t_start)
+    ons = measure.turn_ons(time, v_gate, vrec, t_start, t_end)
+    if crossing > t_end or not ons:
+        raise MeasureError(f"no turn-on between {t_start:.6g} and {t_end:.6g} s")
+    return ons[0] - crossing
+
+
+def lateness_limit(vpk, vrec, frequency, fraction=REVERSE_LIMIT):
+    """Lateness whose reverse charge is the given fraction of the forward charge of one half cycle.
+
+    The switch conducts while the source's open-circuit voltage vpk sin(wt) exceeds VREC, and its current
+    is that excess over the source and switch resistance. A switch still closed t seconds after zero
+    current passes slope * t^2 / 2 back, at the slope the current had there. The resistance cancels,
+    so the limit needs only the drive and VREC.
+    """
+    if not (vpk > 0 and frequency > 0 and 0 < fraction < 1):
+        raise MeasureError(f"bad source {vpk!r} V at {frequency!r} Hz, or fraction {fraction!r}")
+    if not 0 <= vrec < vpk:
+        raise MeasureError(f"VREC {vrec!r} V is outside 0 to the drive amplitude {vpk!r} V")
+    omega = 2 * math.pi * frequency
+    angle = math.asin(vrec / vpk)
+    excess = (2 * vpk * math.cos(angle) - vrec * (math.pi - 2 * angle)) / omega
+    slope = vpk * omega * math.cos(angle)
+    return math.sqrt(2.0 * fraction * excess / slope)

@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 
-.PHONY: typical check test signoff gmid bench results plots crossings mismatch clean
+.PHONY: typical check test layout signoff gmid bench results plots crossings mismatch clean
 
 typical:
 	signoff sim signoff/notrect.toml rectifier --corner tt
@@ -12,7 +12,12 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# GDS of every leaf and the macro, and the circuits without wire-load estimates for LVS
+layout:
+	$(PYTHON) layout/notrect.py
+	$(PYTHON) layout/lvs_netlists.py
+
+signoff: layout
 	@set -e; for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
 		echo "signoff run $$config"; signoff run $$config; done
 

@@ -1,4 +1,6 @@
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -50,6 +52,12 @@ def bits(code):
     return ["vrec_m" if code >> bit & 1 else "vss_m" for bit in range(4)]
 
 
+def defines(netlist, cell):
+    """Whether the netlist that signoff hands over already holds the cell, such as the macro's extraction."""
+    pattern = re.compile(rf"^\s*\.subckt\s+{re.escape(cell)}\s", re.IGNORECASE | re.MULTILINE)
+    return bool(pattern.search(Path(netlist).read_text(errors="replace")))
+
+
 def circuit(corner, code_a, code_b, vpk, temp=None, precharge=None, pins=None):
     """Macro, routes, piezo source and load; pins, when given, name the eight trim nets instead of codes."""
     pins = bits(code_a) + bits(code_b) if pins is None else list(pins)
@@ -60,9 +68,10 @@ def circuit(corner, code_a, code_b, vpk, temp=None, precharge=None, pins=None):
     if temp is not None:
         # trim runs at 27 C whatever the corner's temperature
         lines.append(f".temp {temp:g}")
+    lines.append(f".include {corner.netlist}")
+    if not defines(corner.netlist, "notrect"):
+        lines.append(f".include {ROOT / 'circuits' / 'notrect.spice'}")
     lines += [
-        f".include {corner.netlist}",
-        f".include {ROOT / 'circuits' / 'notrect.spice'}",
         f".include {ROOT / 'circuits' / 'notrect_wires.spice'}",
         "",
         "* macro and its routes",

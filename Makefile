@@ -35,8 +35,9 @@ bench:
 results:
 	$(PYTHON) notrect/results.py build/signoff/notrect --prediction doc/turn_off_prediction.rst
 
-plots:
+plots: layout
 	$(PYTHON) notrect/plots.py build/signoff/notrect doc
+	$(PYTHON) layout/picture.py
 
 # each block's shortest testbench, nominal, at the crossings of the specification's ranges (outside CI)
 crossings:

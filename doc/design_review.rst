@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by readings that each hunted one kind of failure, and was
 changed where a failing case was shown. A second reading of the plan and the specification found four more cases
-(R1 to R4), which were taken into the first circuit. This table keeps each case, what was done about it, and the
+(R1 to R4), which were taken into the first circuit. The first cut was then reviewed as netlists, testbenches
+and waveforms (R5 to R9), and the plan of work for the drawn macro once more (P1 to P5). This table keeps each case, what was done about it, and the
 test or run that covers it. Where the covering part is not built yet, the row says which part brings it, and the
 case stands in ``signoff/pending``.
 
@@ -34,14 +35,14 @@ case stands in ``signoff/pending``.
    * - DR3
      - medium
      - Legs only move the turn-off earlier, so a sample whose offset is already early cannot be corrected.
-     - Code 0 lies late at every corner, from -11 mV at slow_cold to -53 mV at fast_hot.
-     - own row ``code0_late`` on the comparator testbench at every corner; pce and reverse_charge rows over three
-       samples
+     - Code 0 turns off late at every corner and for every sample (R5).
+     - own row ``code0_late`` on the half-bridge testbench over 30 samples at every corner; pce and
+       reverse_charge rows over three samples
    * - DR4
      - medium
      - Binary legs acting on a weak-inversion input compress at high codes.
      - Steps near 4 mV, each within 30% of the others, by the design of the legs.
-     - comparator testbench ``step_min_mv`` and ``step_max_mv``, 3.4 to 5.5 mV over the three corners
+     - own row ``trim_step_spread`` on the comparator testbench, largest over smallest step at most 1.3
    * - DR5
      - medium
      - A 2 mV settling rule leaves enough stored-energy change to move PCE by 0.5 points.
@@ -56,8 +57,8 @@ case stands in ``signoff/pending``.
      - medium
      - Capacitance-only extraction drops the metal resistance of the conduction paths.
      - A 3 Ohm budget for each conduction path, carried in ``notrect_routes``.
-     - ron_total and vce rows with the route file; the comparison with the macro's extraction is pending with
-       the layout
+     - ron_total and vce rows with the route file; the drawn resistance of each path in ``doc/routes.rst``,
+       which raised the resistors of ``notrect_routes`` to 2.6 to 4.7 Ohm a pin
    * - DR8
      - medium
      - One comparator instance in the model's trim search gives A and B the same mismatch.
@@ -83,9 +84,11 @@ case stands in ``signoff/pending``.
      - Held codes can turn off early when hot. The legs set a threshold that scales with absolute temperature
        while the offset they cancel does not, so a high code trimmed at 27 C moves about 5 mV earlier at 70 C,
        more than one step, and three random samples rarely reach such codes.
-     - The held code is stepped one code later after the search, about 5 mV. A fast_hot run with a forced
-       3-sigma offset, failing on any repeated turn-on, is not built yet.
-     - own rows ``turn_on_once`` and ``turn_on_every_cycle`` at every corner; the forced-offset run is pending
+     - The held code is stepped one code later after the search, about 5 mV. A single comparator cannot be
+       placed at its 3-sigma edge (see R5), so the rectifier testbench runs over 30 samples at fast_hot and at
+       ss, 70 C with low drive instead, outside CI.
+     - own rows ``turn_on_once`` and ``turn_on_every_cycle`` at every corner; ``make mismatch``
+       (``doc/rectifier_mismatch.rst``)
    * - R2
      - medium
      - An idle current measured at code 0 alone hides the leg current of a part trimmed to high codes.
@@ -96,10 +99,81 @@ case stands in ``signoff/pending``.
      - Rows run on extracted leaves lose the capacitance between the leaves, so the rectifier rows could pass as
        extracted without the whole macro being extracted.
      - The rectifier and startup rows will run on the macro's own extraction. The leaf fallback is not used.
-     - pending with the layout
+     - pending: the macro is drawn and extracted, but the drawn comparator does not yet behave as its schematic
+       (``doc/failures.rst``)
    * - R4
      - medium
      - A bias start-up ratio taken from the same transient reads 1.0 when the self-bias rests at zero current.
      - The settled value comes from a separate run forced into conduction and released, and the bench fails
        when that current is below its stated minimum.
      - comparator_start row
+   * - R5
+     - high
+     - The comparator's offset was about three times the plan's estimate (13.5 mV sigma at code 0 at
+       slow_cold), so the four-bit range covered about 2.2 sigma, and 2 of 32 comparators in 16 rectifier
+       samples were held at the top of the range.
+     - More area where the offset is set (self-bias pair 8/4, xmf 14/0.5, xmi1 12/0.35, xmd2 4/0.35, xmpo
+       12/0.35, mirror at 0.6 um) and the range centred by xmf. Static sigma at codes 0 and 15: 6.1 and 7.4 mV at
+       slow_cold and tt, 5.9 and 6.3 mV at fast_hot. The half-bridge testbench gives, for each sample, the
+       turn-off of code 0 against zero current and that of code 13 (code 15 less the later step, less one code
+       for a flat-top reading) against the 2% reverse-charge lateness, at 27 C and 4.2 V and at the corner. The
+       static ``code0_late`` row on the comparator testbench is replaced by this turn-off, which includes the
+       comparator's delay.
+     - own rows ``code0_late``, ``end_code_in_time``, their ``_3sigma`` rows and ``turn_on_delay`` over 30
+       samples at every corner in CI; ``make mismatch`` outside CI
+   * - R6
+     - checked
+     - The start-up detector stack can tip against xms2 at ff, 0 C with res/cap high and leave the start-up
+       clamps on in operation.
+     - It did: st rested at 0.41 V on the first cut and 0.56 V after the resize. xms2 is 4/0.5, and st is
+       0.012 V there. The idle testbench prints st of both comparators.
+     - ``make crossings`` (``doc/crossings.rst``), idle testbench ``st_code0_a_v`` to ``st_code15_b_v``
+   * - R7
+     - medium
+     - The comparator testbench drove 70 fF at the corner's vdd with a 3 mV/ns turn-off slope, and gave delays
+       at code 0 only.
+     - The half-bridge testbench runs the macro itself at the operating VREC from the 1.65 kOhm source, with a
+       new code on each comparator every cycle, and gives the turn-off and turn-on of every code. The comparator
+       testbench keeps the static thresholds at the operating VREC, with the bridge's switch as the buffer's
+       load.
+     - ``doc/turn_off_prediction.rst``, the half-bridge lateness of the held codes against the rectifier's
+   * - R8
+     - high
+     - The startup testbench skipped gate-low stretches longer than half a period, so reverse conduction
+       through a switch held low, which the terminal current does not show, passed the row.
+     - The startup testbench fails when a gate stays below VREC/2 for longer than half a period at a VREC above
+       the one at which the switch with its gate low passes 10 uA, from a DC run of the bridge in the same run.
+       A short form at fixed codes (``startup_hazard``) is the command of the planted fault.
+     - startup row at every corner; fault ``startup_clamps_removed``
+   * - R9
+     - low
+     - The body-bias selector had no vss pin, so its extraction tied the substrate to a made-up ground.
+     - It has a vss pin and a p-tap, and its well's capacitance estimate goes to vss.
+     - LVS of the drawn macro in ``signoff/notrect_macro.toml``
+   * - P1
+     - high
+     - Once a leaf is simulated from its layout, a fault that patches only its schematic changes nothing that
+       is simulated.
+     - The rows still run on the schematic (see R3), so the circuit faults patch the schematic. The layout fault
+       patches ``layout/notrect.py`` and is caught by LVS.
+     - faults check of both configurations
+   * - P2
+     - high
+     - A coverage row on code 15 misses the code that is actually held, one code later.
+     - The late-side row takes code 13: code 15 less the later step, less one code for a flat-top reading.
+     - ``end_code_in_time``
+   * - P3
+     - medium-high
+     - An extracted macro costs about 1.7 times the schematic's CPU time.
+     - Not met yet, since the rows run on the schematic. The CPU time of every testbench is in the README.
+     - README CPU table
+   * - P4
+     - medium
+     - Thirty samples that must each hold show about two sigma.
+     - Each coverage row has a ``_3sigma`` companion on the same figure.
+     - ``code0_late_3sigma``, ``end_code_in_time_3sigma``
+   * - P5
+     - medium
+     - mismatch_factor cannot place one comparator at its 3-sigma edge.
+     - Rectifier runs over 30 samples at fast_hot and at ss, 70 C, low drive, outside CI.
+     - ``make mismatch``

@@ -80,3 +80,77 @@ that current the other way at code 0. Code 0 now reads -36.9 mV at tt, -11.2 mV 
 fast_hot, and code 15 +37, +40 and +26 mV (run R2 in the README). The comparator's own row ``code0_late`` holds
 code 0 below zero at every corner. The turn-on delay at slow_cold fell from 2.42 to 1.87 ns with it. At fast_hot
 the nominal part and its samples were held at codes 6 to 9, so six or more codes, about 30 mV, remain above them.
+
+Comparator offset three times the plan's estimate
+-------------------------------------------------
+
+The first cut's comparator had a threshold sigma of 13.5 mV at code 0 and 14.1 mV at code 15 at slow_cold over 30
+samples of its own testbench, against the 4 to 6 mV that the plan assumed. Its four-bit range covered about 2.2
+sigma on the early side at slow_cold. A static sweep with the well held at ref, 30 samples at slow_cold, gave 11.1
+and 14.3 mV. Taking the mismatch off every device but one group at a time (the kit's mismatch term is divided by
+the instance's area) gave the sources in mV at codes 0 and 15: the pull-down mirror xmnm/xmno 6.4 and 6.5, xmf 4.7
+and 4.4, xmd2 3.3 and 3.3, xmi1 3.0 and 2.9, the self-bias pair xmb1/xmb2 2.6 and 9.1, xmpo 1.7 and 1.8. xmd1
+hardly counts, because its offset moves g1 and the current of xmf together and cancels at g1b.
+
+Cause: small LVT devices where the offset is set, a mirror at gm/ID 13 on 0.3 um of length, and a range whose
+shift at code 15 was all on one side, so that the self-bias pair's current error scaled the whole shift.
+
+Fix, in three attempts, each measured with the same static sweep and with the half-bridge testbench
+(``signoff sim signoff/notrect.toml halfbridge --corner slow_cold``):
+
+1. Every offset device four times larger, lengths doubled on the signal path (xmi1 12/0.7, xmd2 4/0.7, xmpo
+   8/0.7, mirror at 1.2 um, bias pair 4/2): sigma 4.1 and 4.7 mV, but the turn-on delay at slow_cold grew to 3.5 to
+   5.8 ns, because the mirror and g2 nodes became slow.
+2. Lengths back to 0.35 um on the signal path except xmd2 at 0.7 um, bias pair 8/4, xmf 24/1, mirror at 0.6 um:
+   sigma 4.6 and 5.6 mV and fast, but the comparator drew 21 uA in operation against 11 uA, and the rectifier's PCE
+   at slow_cold fell from 90.1 to 90.7% to 85.9 to 86.3% (three samples). xmpo at 0.35 um against xmd2 at 0.7 um
+   passed far more current than their width ratio while the terminal sat above VREC.
+3. xmd2 and xmpo at the same length (4/0.35 and 12/0.35), xmi1 12/0.35, mirror 1/0.6 and 3/0.6, bias pair 8/4,
+   and xmf 14/0.5 to centre the range: sigma 6.1 and 7.4 mV at slow_cold, 6.1 and 7.4 at tt, 5.9 and 6.3 at
+   fast_hot, 10.9 uA in operation, and PCE 90.7 to 91.0% at slow_cold over three samples. Over 30 samples the
+   half-bridge testbench holds every sample at every corner (README). This is the circuit kept.
+
+Start-up detector left on at ff, 0 C with res/cap high
+------------------------------------------------------
+
+The crossing run on the first cut (``make crossings``) showed the start-up node st resting at 0.41 V at ff, 0 C with
+res/cap high, and 0.56 V once the self-bias pair was resized, while the bias ran. At that level the start-up
+clamps xms3 to xms5 conduct in operation and the idle current rose to 15.5 uA.
+
+Cause: xms2 (1/0.5) was too weak against the leak of the four series start-up devices when the bias current is low
+and the PMOS are fast.
+
+Fix: xms2 is 4/0.5. st is 0.012 V at that crossing and the idle current 11.9 uA
+(``signoff sim signoff/crossings/notrect_crossings.toml idle --corner ff_cold_reshigh``).
+
+Static thresholds that depended on the run's history
+----------------------------------------------------
+
+With the comparator testbench moved to the operating VREC and the body-bias selector on the well, the static
+threshold of code 0 at slow_cold read between -55.7 and -29.7 mV depending on how the well was set before the
+ramp, and the steps between codes ranged from 2.8 to 4.5 mV.
+
+Cause: near the threshold neither selector device conducts, so the well floats and drifts during a slow ramp. In
+the macro it is set to VREC in every negative half cycle.
+
+Fix: the comparator testbench holds the well at VREC and reads static thresholds only (steps 3.59 to 3.64 mV at
+slow_cold). The half-bridge testbench keeps the selector and gives the turn-off and turn-on times of every code in
+the macro's own waveform.
+
+Turn-on delay at the codes that are held
+----------------------------------------
+
+The half-bridge testbench measures the turn-on delay from the terminal rising through VREC to the switch's gate at
+half swing. At code 0 it meets 2.5 ns over 30 samples at every corner (2.35 ns at slow_cold), but at the codes that
+the trim holds it is 2.8 to 4.0 ns at slow_cold on the schematic. The first cut had 2.8 ns at its held code there.
+The turn-on threshold equals the turn-off threshold, so a code that turns off in time at the slow sense slope of
+turn-off also raises the threshold that the fast edge of turn-on must cross.
+
+Attempts, each at slow_cold on the half-bridge testbench and compared at equal turn-off lateness:
+
+1. Buffer input stage with a high trip point (xm2 4 um, xm1 0.42 um): 0.15 to 0.3 ns earlier. Kept.
+2. Pull-down mirror ratio doubled (xmno 6/0.6): no gain at equal lateness.
+3. Sense-side branch at 6 uA instead of 4 uA: 0.3 ns later.
+
+The row ``turn_on_delay_held`` reports it as a stretch figure. VCE, which the delay costs, is met at slow_cold
+(92.96 to 93.37% over three samples on the schematic).

@@ -51,11 +51,14 @@ the switch stays off and the bridge rectifies passively.
 | circuits/notrect_comparator.spice | common-gate push-pull comparator with its self-bias, start-up and trim legs |
 | circuits/notrect_buffer.spice | two tapered inverters driving a PMOS gate |
 | circuits/notrect_bodybias.spice | cross-coupled PMOS well selector |
-| circuits/notrect_wires.spice | `notrect_routes`, the metal and contact resistance of the conduction paths (1.5 Ohm on each pin, so 3 Ohm on each path), placed by every testbench between the pins and the outside |
-| benches/ | testbenches: plain decks (switch, idle, comparator, bias_start) and Python commands (rectifier, startup) |
-| notrect/ | measurements, trim procedure, deck runner and the gm/ID sweep |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and the record of design failures |
+| circuits/notrect_wires.spice | `notrect_routes`, the drawn resistance of the conduction paths (2.6 to 4.7 Ohm on each pin, doc/routes.rst), placed by every testbench between the pins and the outside |
+| layout/notrect.py | klayout.db script that draws every leaf and the macro into build/gds/ and prints the drawn resistance of each conduction path |
+| layout/lvs_netlists.py | writes the circuits without their wire-load estimates into build/lvs/, for LVS of the drawn macro |
+| layout/picture.py | draws doc/notrect_layout.png from the macro's GDS |
+| benches/ | testbenches: plain decks (switch, idle, comparator, bias_start) and Python commands (halfbridge, rectifier, startup) |
+| notrect/ | measurements, trim procedure, deck runner, the gm/ID sweep, and the generators of the README tables, doc/crossings.rst, doc/rectifier_mismatch.rst and doc/turn_off_prediction.rst |
+| signoff/ | sign-off configurations (notrect.toml for every row, notrect_macro.toml for the drawn macro), the locked limits, the pending list, and the crossing corners in signoff/crossings/ |
+| doc/ | design review table, design failures, conduction path resistance, crossing table, 30-sample rectifier runs, turn-off prediction, plots |
 
 ## Results
 

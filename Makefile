@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 
-.PHONY: typical check test layout signoff gmid bench results plots crossings mismatch clean
+.PHONY: typical check test layout signoff gmid bench results plots crossings mismatch startup_hazard clean
 
 typical:
 	signoff sim signoff/notrect.toml rectifier --corner tt
@@ -30,6 +30,11 @@ BENCH ?= switch
 CORNER ?= tt
 bench:
 	signoff sim signoff/notrect.toml $(BENCH) --corner $(CORNER)
+
+# start-up from zero charge at fixed codes with its gate-low check alone, the command of a planted fault
+HAZARD_CORNER ?= tt
+startup_hazard:
+	signoff sim signoff/notrect.toml startup_hazard --corner $(HAZARD_CORNER)
 
 # README tables and datasheet plots from the last whole run
 results:

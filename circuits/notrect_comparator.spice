@@ -8,17 +8,23 @@ xmb4 nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.
 xrb rb vss vss sky130_fd_pr__res_high_po w=0.35 l=60   $ about 56 kOhm, sets 1 uA at tt
 
 * start-up
-* st is high only while nb is low. It kicks pb down to start the loop and, until the bias runs, clears the
-* pull-down mirror and turns the pull-up on, so out rests at ref and the switch stays off (lvt, so this holds
-* from about 0.5 V)
-xms0 sx1 nb ref ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ four in series, leak into xms2 in operation
-xms6 sx2 nb sx1 ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as xms0
-xms7 sx3 nb sx2 ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as xms0
-xms1 st nb sx3 ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as xms0
-xms2 st nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ holds st low once nb is up, 4 um so that st stays below 0.1 V at ff, 0 C with res high
-xms3 pb st vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ off in operation
-xms4 m st vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ off in operation
-xms5 g2 st vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ off in operation
+* st and ready form a latch that powers up holding. While it holds, pb is kicked down, m is cleared and out
+* rests at ref, so the switch stays off. It lets go once nb carries half the current that pb draws, and ready
+* then cuts the pull-ups of st, so the latch draws no current in operation.
+* The hold must end as soon as the bias runs, because the input device draws a few hundred uA from a terminal
+* that the held switch lets rise 1 V above ref, which stalls passive start-up near 0.63 V at slow_cold.
+xms0 sx nb ref ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ pulls st up while nb is low
+xms1 sx pb ref ref sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ a quarter of the xmb1 current
+xms6 st ready sx ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ cuts both pull-ups once ready is up
+xms2 st nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ half the xmb4 current
+xms7 ready pb ref ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ raises ready once the bias runs
+xms9 ready vss ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ keeps the latch from holding at the operating vrec
+xms8 ready st vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holds ready low while st is high
+xms10 ref st ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ about 9 fF to ref, lifts st at power-up
+xms11 vss ready vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ about 30 fF to vss, keeps ready low at power-up
+xms3 pb st vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ kick, off in operation
+xms4 m st vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ clears the pull-down mirror against the input device
+xms5 out ready ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ holds out at ref
 
 * ref-side gate line
 xmd1 g1 g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ gm/ID 10, 2.6 uA

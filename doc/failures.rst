@@ -154,3 +154,44 @@ Attempts, each at slow_cold on the half-bridge testbench and compared at equal t
 
 The row ``turn_on_delay_held`` reports it as a stretch figure. VCE, which the delay costs, is met at slow_cold
 (92.96 to 93.37% over three samples on the schematic).
+
+Trim steps compressed at fast_hot
+---------------------------------
+
+After the resize the comparator testbench gives steps from 2.89 to 4.70 mV at fast_hot, a spread of 1.63 against
+the 1.3 of the own row ``trim_step_spread`` (``signoff sim signoff/notrect.toml comparator --corner fast_hot``). At
+tt and slow_cold the spread is 1.01.
+
+Cause: at 70 C on the ff process xmd1 needs little gate voltage, so g1 sits close to ref, and at high codes g1b
+rises within about 0.1 V of ref. xmf then leaves saturation and its current, and with it the shift of g1b, falls
+at every further code.
+
+Attempts, each with a static sweep of sense against ref with the well held at ref, nominal, at tt and fast_hot:
+
+1. xmd1 at 0.5 um of length for more gate voltage, xmf 14/0.5: spread 2.46 at fast_hot, since the larger gate
+   voltage also raised the current of xmf and the range moved up with it.
+2. xmf at 1 um of length (24/1 and 28/1): spread 1.09 to 1.13, but the range moved down by 40 to 55 mV, past the
+   late end that the coverage rows allow.
+3. xmd1 at 0.5 um with xmf 22/1: spread 1.38, range at tt from -62 to 0 mV, about 20 mV later than the centred
+   range. A version written finger by finger as drawn, with xmpo widened to centre it again, reached 1.25 to
+   1.29 but then failed ``end_code_in_time`` at fast_hot in 9 of 30 samples.
+
+The row stands in ``signoff/pending`` with its figure. The fix needs the g1 line resized together with the
+centring, and is to be made with the drawn comparator (next entry).
+
+Drawn comparator fingers moved the trim range
+---------------------------------------------
+
+The extraction of the drawn comparator (``signoff extract signoff/notrect_macro.toml notrect_comparator``) turned
+off 22 mV later at code 0 than its schematic at tt, and at fast_hot its steps fell from 3.4 mV at code 0 to
+1.4 mV at code 15. With the leaves simulated from their extraction the half-bridge testbench at tt gave code 0
+only 7.4 ns late, against 34 ns on the schematic. A schematic written finger by finger, each drawn finger a
+repeated instance, reproduces the extraction within 0.01 mV.
+
+Cause: the kit's models give a 1 um finger more current than its share of one wide device, because the
+narrow-width terms and the bins depend on the instance's w. xmf in fourteen 1 um fingers delivered about seven
+trim units more than one 14 um device. Writing nf= on the schematic does not reproduce it.
+
+Fix: not made yet. The comparator is to be written finger by finger as drawn and centred again on that
+schematic, so that schematic and layout agree. Until then signoff/notrect.toml simulates every leaf from its
+schematic, and the macro's drawn layout is signed off for DRC, LVS and its idle current alone.

@@ -415,12 +415,17 @@ def buffer():
     m1 = mosfet(sheet, x1, row - 0.42, "n", 0.42, 0.15)
     m3 = mosfet(sheet, x4, row - 2.0, "n", 4, 0.15, nf=2)
 
+    # xm1b under xm1, its gate bar brought round the left of xm1 to the in join
+    m1b = mosfet(sheet, x1, 1.69, "n", 0.42, 0.5, lvt=True, bar="bottom")
+    sheet.box("nsdm", x1 - 0.125, m1b.y0 - 0.125, x4, m1.y1 + 0.125)
+
     # pmos row, bottoms aligned, bars facing the nmos bars
     row_p = snap(m3.bars[0].poly[3] + 0.7 + BAR_GAP + 0.25)
     m2 = mosfet(sheet, x1, row_p, "p", 4, 0.15, nf=2, bar="bottom")
     m4 = mosfet(sheet, x4, row_p, "p", 8, 0.15, nf=4, bar="bottom")
-    sheet.box("psdm", m2.x0 - 0.125, row_p - 0.125, m4.x1 + 0.125, m4.y1 + 0.125)
-    width = snap(m4.x1 + 0.45)
+    m4b = mosfet(sheet, snap(m4.x1 + 0.4), row_p, "p", 1, 0.35, lvt=True, bar="bottom")
+    sheet.box("psdm", m2.x0 - 0.125, row_p - 0.125, m4b.x1 + 0.125, m4.y1 + 0.125)
+    width = snap(m4b.x1 + 0.45)
 
     # gate joins
     low, high = m1.bars[0].li[3], m2.bars[0].li[1]
@@ -430,6 +435,11 @@ def buffer():
     sheet.box("li", x4 - 0.3, m4.bars[0].li[1], m4.bars[0].li[0] + 0.17, high)
     sheet.box("mcon", x1 - 0.01, track - 0.085, x1 + 0.16, track + 0.085)
     sheet.box("mcon", x4 - 0.19, track - 0.085, x4 - 0.02, track + 0.085)
+    sheet.box("li", m4.bars[0].li[2] - 0.1, m4.bars[0].li[1], m4b.bars[0].li[0] + 0.1, m4.bars[0].li[3])
+    gate = m1b.bars[0].li
+    sheet.box("li", x1 - 0.3, gate[1], gate[2], gate[3])
+    sheet.box("li", x1 - 0.3, gate[1], x1 - 0.13, low)
+    sheet.box("li", x1 - 0.3, low - 0.17, x1 + 0.25, low)
 
     # channel tracks: in, mid, out
     sheet.box("met1", 0, track - 0.13, x1 + 0.22, track + 0.13)
@@ -437,7 +447,8 @@ def buffer():
     sheet.box("met1", mid.xc - 0.13, track - 0.13, x4 + 0.04, track + 0.13)
     tooth(sheet, mid, track)
     tooth(sheet, m2.strips[1], track)
-    out = [m3.strips[1], m4.strips[1], m4.strips[3]]
+    sheet.box("met1", mid.xc - 0.13, m1b.strips[1].y0, m1b.strips[1].xc + 0.13, mid.y1)
+    out = [m3.strips[1], m4.strips[1], m4.strips[3], m4b.strips[1]]
     sheet.box("met1", out[0].xc - 0.13, track - 0.13, width, track + 0.13)
     for strip in out:
         tooth(sheet, strip, track)
@@ -450,9 +461,9 @@ def buffer():
     for kind, y in (("p", ground - 0.25), ("n", supply + 0.25)):
         strip = tap(sheet, kind, 0.3, y - 0.145, width - 0.3, y + 0.145)
         sheet.cuts("mcon", strip.li[0], strip.li[1], strip.li[2], strip.li[3], 0.17, 0.19)
-    for strip in (m1.strips[0], m3.strips[0], m3.strips[2]):
+    for strip in (m1.strips[0], m1b.strips[0], m3.strips[0], m3.strips[2]):
         tooth(sheet, strip, ground)
-    for strip in (m2.strips[0], m2.strips[2], m4.strips[0], m4.strips[2], m4.strips[4]):
+    for strip in (m2.strips[0], m2.strips[2], m4.strips[0], m4.strips[2], m4.strips[4], m4b.strips[0]):
         tooth(sheet, strip, supply)
     sheet.box("nwell", 0, row_p - 0.3, width, supply + 0.7)
 
@@ -483,9 +494,10 @@ def comparator():
     # the p row lands on the lower half of the middle channel and the n row on the upper half, so that their
     # teeth never meet
     trim = Channel(sheet, {"t0": 4.8, "t1": 5.3, "t2": 5.8, "t3": 6.3, "g1": 6.8, "g1b": 7.3, "ref": 7.8})
-    lower = Channel(sheet, {"ref": 13.4, "pb": 13.9, "g2": 13.9, "nb": 14.4, "m": 14.4,
-                            "st": 14.9, "out": 14.9, "sense": 14.9})
-    upper = Channel(sheet, {"nb": 15.4, "pb": 15.9, "g1": 16.4, "st": 16.4, "out": 16.4, "g2": 16.9, "m": 17.4})
+    lower = Channel(sheet, {"ref": 13.4, "pb": 13.9, "ready": 13.9, "g2": 13.9, "nb": 14.4, "vss": 14.4, "m": 14.4,
+                            "sx": 14.9, "st": 14.9, "out": 14.9, "sense": 14.9})
+    upper = Channel(sheet, {"nb": 15.4, "pb": 15.9, "g1": 16.4, "st": 16.4, "out": 16.4, "g2": 16.9, "m": 17.4,
+                            "ready": 17.9})
     top = Channel(sheet, {"vss": 23.9, "rb": 24.4, "g1b": 24.9, "g1": 25.4})
 
     # trim units, one column each (sink, n switch, p switch), bits placed about the middle unit
@@ -527,13 +539,22 @@ def comparator():
         trim.land("ref", x)
 
     # p row in the ref well: self-bias pair (xmb1 xmb2 xmb2 xmb1), gate line mirror (xmd1 at both ends of
-    # xmf) under the start-up stack, pull-up
+    # xmf) under the start-up pull-ups, pull-up
     row_p = 8.5
     pair = mosfet(sheet, left, row_p, "p", 16, 4, nf=4, lvt=True, dummies=1, bar="top")
     lengths = [0.35] + [0.5] * 14 + [0.35]
     mirror = mosfet(sheet, 27.8, row_p, "p", 16, lengths, nf=16, lvt=True, dummies=1, bar="bottom")
-    stack = mosfet(sheet, 28.63, row_p + 1.9, "p", 1.68, 8, nf=4, lvt=True, bar="top")
-    pull = mosfet(sheet, snap(stack.x1 + 1.6), row_p, "p", 12, 0.35, nf=6, lvt=True, bar="top")
+    pull = mosfet(sheet, 63.68, row_p, "p", 12, 0.35, nf=6, lvt=True, bar="top")
+
+    # start-up p side: xms1, xms7, xms0 with xms6 on one diffusion, xms9, the xms10 moscap, and xms5 beside
+    # the pull-up, whose out track it shares
+    row_s = row_p + 1.9
+    feed = mosfet(sheet, 28.63, row_s, "p", 2, 4, lvt=True, bar="top")
+    raise_ready = mosfet(sheet, 33.51, row_s, "p", 0.42, 4, lvt=True, bar="top")
+    latch = mosfet(sheet, 38.85, row_s, "p", 0.84, [0.5, 0.35], nf=2, lvt=True, bar=[("top", 0), ("top", 1)])
+    release = mosfet(sheet, 41.5, row_s, "p", 0.42, 0.15, bar="top")
+    lift = mosfet(sheet, 43.0, row_s, "p", 1, 1, lvt=True, bar="top")
+    clear = mosfet(sheet, 62.45, row_s, "p", 1, 0.35, lvt=True, bar="top")
     sheet.box("psdm", left - 0.125, row_p - 0.125, pull.x1 + 0.125, row_p + 4.125)
     sheet.box("nwell", left - 0.2, 3.6, 80.2, 5.05)
     sheet.box("nwell", left - 0.2, 3.6, pull.x1 + 0.18, pair.y1 + 0.18)
@@ -558,9 +579,25 @@ def comparator():
     for index in range(1, 18):
         drop(sheet, trim, "g1" if index in (1, 17) else "ref" if index % 2 == 0 else "g1b", mirror.strips[index])
     lead(sheet, trim, "g1", mirror.bars[0], snap(mirror.x0 - 0.3))
-    drop(sheet, lower, "ref", stack.strips[0])
-    drop(sheet, lower, "st", stack.strips[4])
-    lead(sheet, lower, "nb", stack.bars[0], snap(sum(stack.gates[0]) / 2))
+    drop(sheet, lower, "ref", feed.strips[0])
+    drop(sheet, lower, "sx", feed.strips[1])
+    lead(sheet, lower, "pb", feed.bars[0], snap(sum(feed.gates[0]) / 2))
+    drop(sheet, lower, "ref", raise_ready.strips[0])
+    drop(sheet, lower, "ready", raise_ready.strips[1])
+    lead(sheet, lower, "pb", raise_ready.bars[0], snap(sum(raise_ready.gates[0]) / 2))
+    for strip, net in zip(latch.strips, ("ref", "sx", "st")):
+        drop(sheet, lower, net, strip)
+    lead(sheet, lower, "nb", latch.bars[0], snap(latch.x0 - 0.3))
+    lead(sheet, lower, "ready", latch.bars[1], snap(latch.x1 + 0.3))
+    drop(sheet, lower, "ready", release.strips[0])
+    drop(sheet, lower, "ref", release.strips[1])
+    lead(sheet, lower, "vss", release.bars[0], snap(release.x1 + 0.3))
+    for strip in lift.strips:
+        drop(sheet, lower, "ref", strip)
+    lead(sheet, lower, "st", lift.bars[0], snap(sum(lift.gates[0]) / 2))
+    drop(sheet, lower, "ref", clear.strips[0])
+    drop(sheet, lower, "out", clear.strips[1])
+    lead(sheet, lower, "ready", clear.bars[0], snap(clear.x0 - 0.3))
     for index, strip in enumerate(pull.strips):
         drop(sheet, lower, "out" if index % 2 else "ref", strip)
     lead(sheet, lower, "g2", pull.bars[0], snap(pull.x1 + 0.3))
@@ -570,16 +607,18 @@ def comparator():
     lead(sheet, trim, "g1b", inputs.bars[0], snap(inputs.x0 - 0.3))
     lead(sheet, lower, "g2", inputs.bars[1], snap(inputs.x0 - 0.3))
 
-    # n row: bias mirror (xmb3 xmb4 xmb3), moscap and gate line sinks on one diffusion, output mirror
-    # (xmnm at both ends), start-up clamps
+    # n row: bias mirror (xmb3 xmb4 xmb3), moscap and gate line sinks on one diffusion, start-up n side,
+    # output mirror (xmnm at both ends)
     row_n = 19.1
     bias = [mosfet(sheet, x, row_n, "n", w, 2, nf=nf, dummies=1, bar="bottom")
             for x, w, nf in ((left, 8, 2), (10.85, 4, 1), (18.4, 8, 2))]
     sinks = mosfet(sheet, 28.5, row_n, "n", 24, 2, nf=12, dummies=1, bar=["top"] * 2 + ["bottom"] * 10)
-    clamps = mosfet(sheet, 61.5, row_n, "n", 0.84, 0.15, nf=2, lvt=True, bar="bottom")
-    kick = mosfet(sheet, 63.5, row_n, "n", 0.42, 0.5, lvt=True, bar="bottom")
-    hold = mosfet(sheet, 65.4, row_n, "n", 4, 0.5, nf=2, bar="bottom")
-    output = mosfet(sheet, 67.9, row_n, "n", 4, 0.6, nf=8, dummies=1, bar="bottom")
+
+    # start-up n side: xms3 and xms8 on one diffusion, xms4, then xms2 sharing vss with the xms11 moscap
+    kick = mosfet(sheet, 61.5, row_n, "n", 0.84, [0.5, 0.15], nf=2, lvt=True, bar="bottom")
+    clamp = mosfet(sheet, 63.32, row_n, "n", 2, 0.15, lvt=True, bar="bottom")
+    hold = mosfet(sheet, 64.75, row_n, "n", 4, 2, nf=2, bar=[("bottom", 0), ("bottom", 1)])
+    output = mosfet(sheet, 70.0, row_n, "n", 4, 0.6, nf=8, dummies=1, bar="bottom")
     sheet.box("nsdm", left - 0.125, row_n - 0.125, output.x1 + 0.125, row_n + 4.125)
 
     # n row to the channels
@@ -595,17 +634,18 @@ def comparator():
         drop(sheet, top if net == "vss" else upper, net, sinks.strips[index])
     lead(sheet, top, "g1b", sinks.bars[0], snap(sum(sinks.gates[1]) / 2))
     lead(sheet, upper, "nb", sinks.bars[1], snap(sum(sinks.gates[8]) / 2))
-    drop(sheet, upper, "m", clamps.strips[0])
-    drop(sheet, top, "vss", clamps.strips[1])
-    drop(sheet, upper, "g2", clamps.strips[2])
-    lead(sheet, upper, "st", clamps.bars[0], snap(clamps.x1 + 0.3))
-    drop(sheet, top, "vss", kick.strips[0])
-    drop(sheet, upper, "pb", kick.strips[1])
-    lead(sheet, upper, "st", kick.bars[0], snap(kick.x1 + 0.3))
-    drop(sheet, top, "vss", hold.strips[0])
-    drop(sheet, upper, "st", hold.strips[1])
+    drop(sheet, upper, "pb", kick.strips[0])
+    drop(sheet, top, "vss", kick.strips[1])
+    drop(sheet, upper, "ready", kick.strips[2])
+    lead(sheet, upper, "st", kick.bars[0], snap(kick.x0 - 0.3))
+    drop(sheet, top, "vss", clamp.strips[0])
+    drop(sheet, upper, "m", clamp.strips[1])
+    lead(sheet, upper, "st", clamp.bars[0], snap(clamp.x1 + 0.3))
+    drop(sheet, upper, "st", hold.strips[0])
+    drop(sheet, top, "vss", hold.strips[1])
     drop(sheet, top, "vss", hold.strips[2])
-    lead(sheet, upper, "nb", hold.bars[0], snap(hold.x1 + 0.3))
+    lead(sheet, upper, "nb", hold.bars[0], snap(sum(hold.gates[0]) / 2))
+    lead(sheet, upper, "ready", hold.bars[1], snap(sum(hold.gates[1]) / 2))
     for index, net in enumerate(["m", "vss", "out", "vss", "out", "vss", "out", "vss", "m"], 1):
         drop(sheet, top if net == "vss" else upper, net, output.strips[index])
     lead(sheet, upper, "m", output.bars[0], snap(sum(output.gates[4]) / 2))
@@ -634,7 +674,9 @@ def comparator():
     link(sheet, 30.0, (trim, "g1b"), (top, "g1b"))
     link(sheet, 38.5, (trim, "g1"), (upper, "g1"))
     link(sheet, 76.5, (trim, "g1"), (top, "g1"))
-    link(sheet, 62.2, (lower, "st"), (upper, "st"))
+    link(sheet, 44.0, (lower, "vss"), (top, "vss"))
+    link(sheet, 61.4, (lower, "st"), (upper, "st"))
+    link(sheet, 62.15, (lower, "ready"), (upper, "ready"))
     link(sheet, 63.0, (lower, "g2"), (upper, "g2"))
     link(sheet, 67.5, (lower, "out"), (upper, "out"))
     link(sheet, 70.0, (lower, "m"), (upper, "m"))

@@ -195,3 +195,19 @@ trim units more than one 14 um device. Writing nf= on the schematic does not rep
 Fix: not made yet. The comparator is to be written finger by finger as drawn and centred again on that
 schematic, so that schematic and layout agree. Until then signoff/notrect.toml simulates every leaf from its
 schematic, and the macro's drawn layout is signed off for DRC, LVS and its idle current alone.
+
+Held codes early at 70 C on the slow process
+--------------------------------------------
+
+``make mismatch`` on commit 15cd17b (``doc/rectifier_mismatch.rst``) trimmed 30 samples at 27 C and 4.2 V and held
+the codes at ss, 70 C with 3.78 V drive. Every sample turned on two to four times a cycle, and 24 of them missed
+90% VCE (85.1% worst). At fast_hot 6 of 30 samples turned on up to three times, with VCE met (94.7%).
+
+Cause: the half-bridge testbench at that crossing (nominal) puts the last late code at 9 under the trim's
+condition and at 7 at 70 C and 3.78 V, so the held code, one below the best reading, turns off early at the
+corner. The own coverage rows check codes 0 and 13 under both conditions, not the drift of the code that is
+held.
+
+Fix: not made yet. One more later step would cover it at 70 C, but at slow_cold the held codes already turn off
+10 to 13 ns late (1.4% reverse charge over three samples), close to the 15 ns that give 2%. The drift must be cut at
+its cause, in the temperature coefficient of the trim step against that of the comparator's delay.

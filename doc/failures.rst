@@ -141,8 +141,8 @@ Turn-on delay at the codes that are held
 ----------------------------------------
 
 The half-bridge testbench measures the turn-on delay from the terminal rising through VREC to the switch's gate at
-half swing. At code 0 it meets 2.5 ns over 30 samples at every corner (2.35 ns at slow_cold), but at the codes that
-the trim holds it is 2.8 to 4.0 ns at slow_cold on the schematic. The first cut had 2.8 ns at its held code there.
+half swing. At code 0 it met 2.5 ns over 30 samples at every corner (2.35 ns at slow_cold) before the start-up
+latch, but over the codes that the trim can hold it reaches 3.9 ns at slow_cold on the schematic (run R4). The first cut had 2.8 ns at its held code there.
 The turn-on threshold equals the turn-off threshold, so a code that turns off in time at the slow sense slope of
 turn-off also raises the threshold that the fast edge of turn-on must cross.
 
@@ -210,4 +210,40 @@ held.
 
 Fix: not made yet. One more later step would cover it at 70 C, but at slow_cold the held codes already turn off
 10 to 13 ns late (1.4% reverse charge over three samples), close to the 15 ns that give 2%. The drift must be cut at
-its cause, in the temperature coefficient of the trim step against that of the comparator's delay.
+its cause, in the temperature coefficient of the trim step against that of the comparator's delay. The crossing
+run (``make crossings`` on commit c5eb09d, ``doc/crossings.rst``) shows the cold side too: at ff, 0 C with high
+drive the held codes turn off late enough for 4.37% reverse charge (5.04% with res/cap high), against 1.33% on the
+first cut, while ss, 70 C with low drive gives VCE 87.85% with three turn-ons a cycle.
+
+Switch held low above the hazard VREC during start-up
+-----------------------------------------------------
+
+With the gate-low check of design review R8 the startup testbench failed at every corner on the first cut. Its
+switches stayed below VREC/2 for 241 to 248 ns, just over half a period, just above the VREC at which a switch
+with its gate low passes 10 uA (0.590 V at tt, 0.721 V at slow_cold, 0.406 V at fast_hot), for example g2 for
+248 ns from 9.33 us up to 0.649 V at tt (``signoff sim signoff/notrect.toml startup_hazard --corner tt``).
+
+Cause: while the bias was dead the comparator output rested near vss, because the start-up node reached only 0.15
+to 0.36 V against the leak of the four long series devices, so the clamps barely conducted. Once the bias ran, the
+buffer's regular-threshold devices at 0.5 to 0.7 V turned the gate 35 to 144 ns after the comparator, so the first
+comparator-driven pulses outlasted the conduction. A hold that keeps the switch off longer stalls passive start-up
+instead, at 0.63 V at slow_cold, because the input device then draws 50 to 500 uA from a terminal that rises 1 V
+above VREC.
+
+Attempts, each with the short start-up testbench at the three corners:
+
+1. A latch with the pull-down mirror cleared from an inverter on the well: the hold worked, but 300 to 370 ns
+   stretches followed its release at 0.55 V at tt.
+2. A passive hold released near the settled bias: start-up stalled at 0.63 V at slow_cold before the release.
+3. The old detector with a stronger kick and new clamps: st reached 0.08 to 0.38 V, and an 827 ns stretch at
+   0.597 V remained at tt.
+4. A latch of st and ready that powers up holding, kicks pb, clears m and holds out at ref through xms5, and lets
+   go when nb carries half the current that pb draws (xms0 to xms11), with low-threshold helpers in the buffer
+   (xm1b, xm4b): the short and full startup testbenches pass at every corner (t90 30.4, 37.6 and 27.1 us, the
+   longest stretch above the hazard VREC 201 to 213 ns). This is the circuit kept.
+
+Its cost is in the buffer's xm1b, which lowers the first stage's trip point by 100 mV at slow_cold: the turn-on
+delay at code 0 rose from 2.44 to 2.54 ns at slow_cold, 2 of 30 samples past the 2.5 ns of the own row, which
+stands in ``signoff/pending``. A helper inverter of its own instead of xm1b and xm4b gave 2.50 ns, 1 of 30 over,
+on the schematic, and is not drawn. The planted fault ``startup_clamps_removed`` removes the kick xms3 and the
+clamps xms4 and xms5, because either alone covers for the other.

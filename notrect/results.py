@@ -112,6 +112,7 @@ def prediction_table(run):
         "     - Rectifier",
         "     - Difference",
     ]
+    differences = []
     for corner in CORNERS:
         held = figures(run / "spec" / "rectifier" / corner / "command.log")
         bridge = figures(run / "spec" / "halfbridge" / corner / "command.log")
@@ -124,6 +125,11 @@ def prediction_table(run):
                 continue
             lines += [f"   * - {corner}", f"     - {half.upper()}", f"     - {int(code)}", f"     - {predicted:.2f}",
                       f"     - {measured:.2f}", f"     - {predicted - measured:+.2f}"]
+            differences.append(abs(predicted - measured))
+    if differences:
+        lines += ["", f"The half-bridge testbench predicts the rectifier's turn-off within {max(differences):.2f} ns in "
+                  f"{len(differences)} of {2 * len(CORNERS)} cases. It runs at the precharged VREC of 0.39 vpk and "
+                  "steps one code a cycle, while the rectifier settles at its own VREC."]
     return "\n".join(lines) + "\n"
 
 

@@ -29,9 +29,9 @@ switches. Each PMOS switch is driven by a self-biased common-gate push-pull comp
 (`make gmid` prints the kit's gm/ID against current density), through a two-stage tapered buffer. The comparator
 senses the terminal against VREC at the switch's own drain and source. Its output falls while the terminal is
 above VREC and rises at the turn-off threshold, which four binary-weighted trim legs (15 unit instances) move
-earlier in steps of 3.4 to 5.5 mV from a late code 0. A body-bias selector ties each PMOS well to the higher of
-its terminal and VREC. Until the comparator bias runs, a start-up branch holds the comparator output at VREC, so
-the switch stays off and the bridge rectifies passively.
+earlier in steps of about 3.5 mV from a late code 0. A body-bias selector ties each PMOS well to the higher of
+its terminal and VREC. Until the comparator bias runs, a start-up latch holds the comparator output at VREC, so
+the switch stays off and the bridge rectifies passively, and it lets go once the bias carries half its current.
 
 ## Ports
 
@@ -62,43 +62,78 @@ the switch stays off and the bridge rectifies passively.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from run R2: `make check` in a clean clone of
-commit bb3b240 on 2026-12-22, on 8 cores, 12.2 minutes. The table is made by `make results`
-(`notrect/results.py`) from that run's `build/signoff/notrect/spec/values.csv`. Rows with mismatch are judged on
-their three fixed-seed samples alone, so their nominal value is not listed.
+Every figure below is from the schematic (the rows of `signoff/notrect.toml` do not run on the drawn layout yet),
+from run R4: `.ci/run` with an empty HOME in a clean clone of commit ffe9692 on 2026-12-23, on 8 cores shared
+with the crossing run, 23 minutes, ending in `SIGNOFF OPEN` for notrect.toml and `SIGNOFF PASS` for
+notrect_macro.toml. The table is made by `make results` (`notrect/results.py`) from that run's
+`build/signoff/notrect/spec/values.csv`. Rows with mismatch are judged on their fixed-seed samples alone, so their
+nominal value is not listed. The 3sigma rows are judged on the mean and sigma of the same 30 samples (at slow_cold
+code0_late 9.6 ns and end_code_in_time 6.4 ns at three sigma, in a run of the same circuit with
+`signoff sim signoff/notrect.toml halfbridge --corner slow_cold --samples 30`). trim_step_spread was not measured
+in R4, because the row lacked its reason for not using vdd; it is 1.00 to 1.02 at tt and slow_cold and 1.62 at
+fast_hot (`signoff sim signoff/notrect.toml comparator --corner X`).
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|---|---|
-| vrec_tt | ≥ 1.3 ≤ 1.9 | V | 1.643 | - | - | schematic |
-| vrec | ≥ 1.3 ≤ 1.9 | V | 1.643 | 1.478 | 1.783 | schematic |
-| pce | ≥ 75 | % | (3 samples 89.81 to 90.38) | (3 samples 90.07 to 90.69) | (3 samples 87.8 to 88.3) | schematic |
-| vce | ≥ 90 | % | (3 samples 95.11 to 95.17) | (3 samples 93.39 to 93.86) | (3 samples 95.42 to 95.45) | schematic |
-| reverse_charge | ≤ 2 | % | (3 samples 0.2523 to 0.3488) | (3 samples 0.5295 to 0.6519) | (3 samples 0.3955 to 0.6848) | schematic |
-| reverse_untrimmed | stretch | % | 10.04 | 6.913 | 13.94 | schematic |
-| startup | ≤ 150 | us | 31.09 | 36.32 | 27.31 | schematic |
-| iq | ≤ 25 | uA | 13.99 | - | - | schematic |
-| ron_total | ≤ 130 | Ohm | 57.63 | 88.03 | 49.41 | schematic |
+| vrec_tt | ≥ 1.3 ≤ 1.9 | V | 1.641 | - | - | schematic |
+| vrec | ≥ 1.3 ≤ 1.9 | V | 1.641 | 1.472 | 1.784 | schematic |
+| pce | ≥ 75 | % | (3 samples 90.46 to 90.61) | (3 samples 90.16 to 90.27) | (3 samples 88.28 to 88.43) | schematic |
+| vce | ≥ 90 | % | (3 samples 93.7 to 93.97) | (3 samples 92.86 to 93.08) | (3 samples 94.64 to 94.69) | schematic |
+| reverse_charge | ≤ 2 | % | (3 samples 0.3502 to 0.4987) | (3 samples 1.012 to 1.252) | (3 samples 0.1911 to 1.118) | schematic |
+| reverse_untrimmed | stretch | % | 9.137 | 4.949 | 12.71 | schematic |
+| startup | ≤ 150 | us | 30.37 | 37.55 | 27.09 | schematic |
+| iq | ≤ 25 | uA | 12.76 | - | - | schematic |
+| ron_total | ≤ 130 | Ohm | 67.51 | 98.13 | 58.94 | schematic |
 | comparator_start | ≥ 0.9 ≤ 1.1 |  | 1 | 1 | 1 | schematic |
 | trim_search | ≤ 0.5 | points | not measured | | | |
 | model_pce | ≤ 3 | points | not measured | | | |
-| pce_typ_stretch | ≥ 88 stretch | % | 90.88 | - | - | schematic |
-| pce_stretch | ≥ 80 stretch | % | 90.88 | 91.1 | 88.74 | schematic |
+| pce_typ_stretch | ≥ 88 stretch | % | 90.7 | - | - | schematic |
+| pce_stretch | ≥ 80 stretch | % | 90.7 | 90.43 | 88.64 | schematic |
 | turn_on_once | ≤ 1 |  | 1 | 1 | 1 | schematic |
 | turn_on_every_cycle | ≥ 1 |  | 1 | 1 | 1 | schematic |
-| turn_on_delay | ≤ 2.5 | ns | 0.986 | 1.871 | 0.2514 | schematic |
-| code0_late | ≤ 0 | mV | -36.91 | -11.15 | -53.31 | schematic |
+| turn_on_delay | ≤ 2.5 | ns | (30 samples 1.091 to 1.87) | (30 samples 1.858 to 2.541) | (30 samples 0.7589 to 1.793) | schematic |
+| turn_on_delay_held | ≤ 2.5 stretch | ns | 3.385 | 3.924 | 2.971 | schematic |
+| code0_late | ≥ 0 | ns | (30 samples 24.07 to 40.96) | (30 samples 12.3 to 29.41) | (30 samples 24.74 to 43.65) | schematic |
+| code0_late_3sigma | ≥ 0 | ns | - | - | - | schematic |
+| end_code_in_time | ≥ 0 | ns | (30 samples 6.724 to 15.15) | (30 samples 5.159 to 14.36) | (30 samples 0.5948 to 14.69) | schematic |
+| end_code_in_time_3sigma | ≥ 0 | ns | - | - | - | schematic |
+| trim_step_spread | ≤ 1.3 |  | not measured | | | |
 
-The nominal runs of R2 held codes 9/9 at tt and slow_cold and 8/9 at fast_hot. Their switches turned off 4.2 to 4.8
-ns (tt), 8.0 to 8.8 ns (slow_cold) and 5.3 to 10.7 ns (fast_hot) after zero current, with one turn-on of each switch
-in every cycle, and delivered 1125, 911 and 1325 uW. Over the nine mismatch samples the earliest turn-off was 3.3 ns
-after zero current. Start-up became active (first comparator-driven turn-on) at a VREC of 0.61 V at tt, 0.72 V at
-slow_cold and 0.51 V at fast_hot, below the passive plateau. The comparator testbench gives trim steps of 4.8 to
-5.1 mV at tt, 3.4 to 3.5 mV at slow_cold and 4.8 to 5.5 mV at fast_hot, and a turn-off threshold at code 15 of
-+37, +40 and +26 mV. `make plots` draws the figures below from the same run.
+The nominal runs of R4 held codes 9/9 at tt, 7/7 at slow_cold and 8/10 at fast_hot, with one turn-on of each
+switch in every cycle. doc/turn_off_prediction.rst compares their turn-off with the half-bridge testbench's. The
+start-up testbench's first comparator-driven turn-on comes at 6.8, 11.6 and 5.1 us at tt, slow_cold and fast_hot,
+and no gate stays low for over half a period above the VREC at which a switch with its gate low passes 10 uA
+(0.590, 0.721 and 0.406 V). The plots below are from run R2 of the first cut's comparator and are kept until
+`make plots` can be run on a whole run of this one.
 
 ![rectifier waveforms at tt](doc/rectifier_tt.png)
 
 ![comparator threshold against code](doc/thresholds.png)
+
+Outside CI, `make crossings` ran each testbench once at seven crossings of the specification's ranges
+(doc/crossings.rst, commit c5eb09d, the same circuits as R4). It found the held code drifting with temperature:
+VCE 87.85% with three turn-ons a cycle at ss, 70 C, low drive, and 4.37% reverse charge at ff, 0 C, high drive. Both
+are listed in `signoff/pending`.
+
+## Trim coverage
+
+The comparator's offset has a static sigma of 6.1 mV at code 0 and 7.4 mV at code 15 at slow_cold and tt, and 5.9
+and 6.3 mV at fast_hot (30 samples each, a sweep of sense against ref with the well held at ref). The half-bridge
+testbench shows over 30 fixed-seed samples at every corner that every sample can be trimmed. It runs the macro
+itself from the 1.65 kOhm source at the operating VREC (0.39 vpk), with a new code on each comparator every cycle,
+once at the trim's own condition (27 C, 4.2 V) and once at the corner. Each switch's turn-off is taken against
+the zero of its current.
+
+| Row | Figure | Limit |
+|---|---|---|
+| code0_late | code 0 turns off after zero current, under both conditions | at least 0 ns, every sample and at 3 sigma |
+| end_code_in_time | code 13 (code 15 less the later step, less one code for a flat-top reading) turns off no later than the 2% reverse-charge lateness (about 15.2 ns at every corner, from the drive and VREC) | at least 0 ns of margin, every sample and at 3 sigma |
+| turn_on_delay | terminal rising through VREC to the gate at half swing, code 0 | at most 2.5 ns, every sample |
+
+The rectifier testbench over 30 samples at fast_hot and at ss, 70 C, low drive (`make mismatch`, outside CI) is in
+doc/rectifier_mismatch.rst. It shows that the held code drifts early by about two codes from 27 C to 70 C on the
+ss process, so that every sample there turns on more than once a cycle. That case is open (signoff/pending).
+doc/turn_off_prediction.rst sets the half-bridge testbench's turn-off of the held codes beside the rectifier's.
 
 ## Trim
 
@@ -110,41 +145,76 @@ within 0.3 mV of the best reading the lowest (latest turn-off) is kept, and the 
 later. That step covers the flat top of VREC against code, on which the best reading can turn off early, and part
 of the legs' drift with temperature. The untrimmed figures use code 0 on both comparators.
 
+## Layout
+
+`layout/notrect.py` draws every leaf and the macro with klayout.db into build/gds/ (`make layout`). The bridge is
+placed in the middle, and halves A and B mirror each other on either side. Each half's buffer and body-bias
+selector sit on the bridge's vrec plate. Each comparator has its own p-tap guard ring and senses its terminal and
+VREC at its own switch's plates. Its matched devices (xmb1/xmb2, xmf with xmd1, xmi1/xmd2, xmnm/xmno, xmb3/xmb4)
+are interdigitated or common-centroid with dummies at both ends, and the 15 trim units form one row with a dummy
+sink at each end.
+
+| Pin | Layer | Place |
+|---|---|---|
+| ac1, vrec, ac2 | met4 | bottom edge, over the bridge |
+| vss | met3 | bottom edge, on the bridge's vss plate |
+| ta0..ta3 | met2 | left edge |
+| tb0..tb3 | met2 | right edge |
+
+The macro is 200.05 x 30.10 um (6022 um2, against a target of 8000 um2). It is DRC clean in KLayout's and Magic's
+decks and matches its schematic in LVS, both in `signoff/notrect_macro.toml`, where the idle testbench also runs on
+its extraction at every corner. The rows of `signoff/notrect.toml` still run on the schematic: the drawn
+comparator's narrow fingers turn it off about 22 mV later than its schematic at tt, so it is to be written finger
+by finger and centred again before the rows move to the macro's extraction (doc/failures.rst). The drawn
+resistance of the conduction paths is in doc/routes.rst and is carried by `notrect_routes`.
+
+![macro layout](doc/notrect_layout.png)
+
 ## Sign-off
 
 `signoff` (installed on the design machines as `/usr/local/bin/signoff`) is the sign-off tool this project needs.
-It runs every testbench at the corners of `signoff/notrect.limits.toml` and holds each figure to its limit. Only a
-run that ends in `SIGNOFF PASS` is signed off. The current verdict is `SIGNOFF OPEN`: every figure that is not met
-yet, and every part not built yet, stands in `signoff/pending` with its reason.
+`signoff/notrect.toml` holds every row of the specification and the project's own rows, and includes the locked
+`signoff/notrect.limits.toml`. `signoff/notrect_macro.toml` holds the drawn macro (DRC, LVS, extraction and its
+idle current). Only a run that ends in `SIGNOFF PASS` is signed off. The current verdict of notrect.toml is
+`SIGNOFF OPEN`: every figure that is not met yet, and every part not built yet, stands in `signoff/pending` with
+its reason.
 
 ## Use
 
 | Command | What it runs |
 |---|---|
 | `make` | the rectifier testbench at the typical corner, printing its figures |
-| `make check` | the unit tests and `signoff run` on every configuration in `signoff/` (the test command of CI) |
+| `make check` | the unit tests, the layout, and `signoff run` on every configuration in `signoff/` (the test command of CI) |
+| `make layout` | the GDS of every leaf and the macro, and the circuits without wire-load estimates for LVS |
 | `make gmid` | gm/ID against current density for the comparator's devices at tt and slow_cold |
 | `make bench BENCH=switch CORNER=slow_cold` | one testbench at one corner |
+| `make startup_hazard` | the start-up from zero charge at fixed codes with its gate-low check alone, at tt (the command of the planted start-up fault) |
+| `make crossings` | every testbench but startup, once and nominal, at the seven crossings in signoff/crossings/, into doc/crossings.rst |
+| `make mismatch` | the rectifier testbench over 30 samples at fast_hot and at ss, 70 C, low drive, into doc/rectifier_mismatch.rst |
+| `make results` and `make plots` | the README tables, doc/turn_off_prediction.rst and the figures from the last whole run |
 
-CI (`.ci/run`) installs numpy, scipy, matplotlib and pytest in a virtual environment, runs `make check` and prints
-`signoff/pending`. ngspice 45, signoff and the sky130A PDK come with the machine.
+CI (`.ci/run`) installs numpy, scipy, matplotlib, pytest and klayout in a virtual environment, runs `make check`
+and prints `signoff/pending`. ngspice 45, Magic, Netgen, signoff and the sky130A PDK come with the machine.
 
 ## CPU time
 
-CPU time of each testbench in run R2, from the `cpu_s` figure that the command testbenches print (their own and
-their ngspice runs' CPU time) and, for the plain decks, ngspice's elapsed time on one thread.
+CPU time of each testbench in run R4, from the `cpu_s` figure that the command testbenches print (their own and
+their ngspice runs' CPU time) and, for the plain decks, ngspice's elapsed time on one thread. The comparator
+testbench did not run in R4 (its row lacked a reason, see Results); it takes about 0.3 CPU-minutes a corner.
 
 | Testbench | Runs | CPU minutes |
 |---|---|---|
 | bias_start | 3 | 0.2 |
-| comparator | 3 | 2.4 |
-| idle | 1 | 0.1 |
-| rectifier | 12 | 67.7 |
-| startup | 3 | 13.8 |
+| halfbridge | 93 | 9.0 |
+| idle | 1 | 0.2 |
+| rectifier | 12 | 72.9 |
+| startup | 3 | 15.1 |
 | switch | 3 | 0.0 |
-| all | 25 | 84.2 |
+| all | 115 | 97.3 |
 
-The whole signoff run took 84 CPU-minutes against the plan's 120 for everything, and the behavioural model's
-trim_model testbench (about 40 CPU-minutes in the plan) is still to come. A rectifier run is one settled run at code
-0, 11 to 15 trim evaluations of 30 cycles and one settled run at the held codes, which needed 40 to 110 cycles to
-settle.
+The faults check (the gate swap on ron_total and the start-up fault's short command) took about 1.1 minutes of
+wall time and notrect_macro.toml about 0.6 minutes, on a few cores. The whole of CI stays under about 105
+CPU-minutes against the 150 that CI can spend on a 2-core machine. The half-bridge testbench adds 9 CPU-minutes
+for its 93 runs. A rectifier run is one settled run at code 0, 12 to 15 trim evaluations of 30 cycles and one
+settled run at the held codes. The rows do not run on the macro's extraction yet, which is expected to cost about
+1.7 times as much (design review P3).

@@ -6,6 +6,10 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from notrect.crossings import FIGURE
+
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow_cold", "fast_hot")
 
@@ -30,8 +34,9 @@ def values(run):
     views = defaultdict(set)
     with open(run / "spec" / "values.csv", newline="") as stream:
         for record in csv.DictReader(stream):
-            corner = record["where"].split(" sample ")[0]
-            kind = "samples" if " sample " in record["where"] else "nominal"
+            where = record["where"]
+            corner = where.split(" sample ")[0].split(",")[0]
+            kind = "3sigma" if "3sigma" in where else "samples" if " sample " in where else "nominal"
             table[record["row"]][(corner, kind)].append(float(record["value"]))
             views[record["row"]].add(record["netlist"])
     return table, views
@@ -40,7 +45,10 @@ def values(run):
 def cell(entries, corner):
     nominal = entries.get((corner, "nominal"))
     samples = entries.get((corner, "samples"))
+    bounds = entries.get((corner, "3sigma"))
     text = f"{nominal[0]:.4g}" if nominal else ""
+    if bounds:
+        text = f"mean ± 3 sigma {min(bounds):.4g} to {max(bounds):.4g}"
     if samples:
         spread = f"{min(samples):.4g} to {max(samples):.4g}"
         text = f"{text} ({len(samples)} samples {spread})".strip()
@@ -86,8 +94,7 @@ def cpu_table(run):
 def figures(log):
     if not log.is_file():
         return {}
-    found = re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log.read_text(), re.MULTILINE)
-    return {name: float(value) for name, value in found}
+    return {match[1]: float(match[2]) for match in FIGURE.finditer(log.read_text(errors="replace"))}
 
 
 def prediction_table(run):

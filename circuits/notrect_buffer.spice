@@ -10,7 +10,4 @@ xm3 out mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 xm4 out mid vrec vrec sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ rise under 0.5 ns at 1.3 V
 xm4b out mid vrec vrec sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ lvt helper for the rise at start-up, small to keep mid light
 
-* gate route estimate until the block is drawn
-cout out vss 20f
-
 .ends

@@ -478,7 +478,7 @@ def buffer():
 def comparator():
     sheet = Sheet(db.Layout(), "notrect_comparator")
     sheet.layout.dbu = 0.001
-    width, height = 85.0, 29.85
+    width, height = 92.5, 34.6
     left = 1.0
 
     # guard ring to vss
@@ -542,9 +542,11 @@ def comparator():
     # xmf) under the start-up pull-ups, pull-up
     row_p = 8.5
     pair = mosfet(sheet, left, row_p, "p", 16, 4, nf=4, lvt=True, dummies=1, bar="top")
-    lengths = [0.35] + [0.5] * 14 + [0.35]
-    mirror = mosfet(sheet, 27.8, row_p, "p", 16, lengths, nf=16, lvt=True, dummies=1, bar="bottom")
-    pull = mosfet(sheet, 63.68, row_p, "p", 12, 0.35, nf=6, lvt=True, bar="top")
+    # the mirror starts at 28.1 so that its last g1 tooth passes clear of the g1b via of the trim unit below it
+    lengths = [0.5] + [1.35] * 6 + [0.5]
+    mirror = mosfet(sheet, 28.1, row_p, "p", len(lengths), lengths, nf=len(lengths), lvt=True, dummies=1,
+                    bar="bottom")
+    pull = mosfet(sheet, 63.68, row_p, "p", 20, 0.35, nf=10, lvt=True, bar="top")
 
     # start-up p side: xms1, xms7, xms0 with xms6 on one diffusion, xms9, the xms10 moscap, and xms5 beside
     # the pull-up, whose out track it shares
@@ -552,19 +554,19 @@ def comparator():
     feed = mosfet(sheet, 28.63, row_s, "p", 2, 4, lvt=True, bar="top")
     raise_ready = mosfet(sheet, 33.51, row_s, "p", 0.42, 4, lvt=True, bar="top")
     latch = mosfet(sheet, 38.85, row_s, "p", 0.84, [0.5, 0.35], nf=2, lvt=True, bar=[("top", 0), ("top", 1)])
-    release = mosfet(sheet, 41.5, row_s, "p", 0.42, 0.15, bar="top")
-    lift = mosfet(sheet, 43.0, row_s, "p", 1, 1, lvt=True, bar="top")
+    release = mosfet(sheet, 41.5, row_s, "p", 0.42, 1, bar="top")
+    lift = mosfet(sheet, 44.1, row_s, "p", 1, 3, lvt=True, bar="top")
     clear = mosfet(sheet, 62.45, row_s, "p", 1, 0.35, lvt=True, bar="top")
     sheet.box("psdm", left - 0.125, row_p - 0.125, pull.x1 + 0.125, row_p + 4.125)
     sheet.box("nwell", left - 0.2, 3.6, 80.2, 5.05)
     sheet.box("nwell", left - 0.2, 3.6, pull.x1 + 0.18, pair.y1 + 0.18)
 
     # input pair in the selected well nw: xmi1 on bottom bars, xmd2 on the second top level so that its bar
-    # can pass the dummy pads, a a b a a b a a by pairs
+    # can pass the dummy pads, a a a b a a a by pairs
     sides = []
-    for kind in "aabaabaa":
+    for kind in "aaabaaa":
         sides += [("bottom", 0) if kind == "a" else ("top", 1)] * 2
-    inputs = mosfet(sheet, snap(pull.x1 + 1.67), row_p, "p", 16, 0.35, nf=16, lvt=True, dummies=1, bar=sides)
+    inputs = mosfet(sheet, snap(pull.x1 + 1.67), row_p, "p", 14, 0.35, nf=14, lvt=True, dummies=1, bar=sides)
     selected = tap(sheet, "n", inputs.x1 + 0.27, row_p, inputs.x1 + 0.56, inputs.y1)
     strap(sheet, snap(inputs.x1 + 0.415), selected.li[1], selected.li[3])
     sheet.box("nwell", inputs.x0 - 0.18, row_p - 0.18, inputs.x1 + 0.74, inputs.y1 + 0.18)
@@ -576,8 +578,9 @@ def comparator():
     for index, net in enumerate(["pb", "ref", "nb", "ref", "pb"], 1):
         drop(sheet, lower, net, pair.strips[index])
     lead(sheet, lower, "pb", pair.bars[0], snap(sum(pair.gates[1]) / 2))
-    for index in range(1, 18):
-        drop(sheet, trim, "g1" if index in (1, 17) else "ref" if index % 2 == 0 else "g1b", mirror.strips[index])
+    for index in range(1, mirror.nf + 2):
+        drop(sheet, trim, "g1" if index in (1, mirror.nf + 1) else "ref" if index % 2 == 0 else "g1b",
+             mirror.strips[index])
     lead(sheet, trim, "g1", mirror.bars[0], snap(mirror.x0 - 0.3))
     drop(sheet, lower, "ref", feed.strips[0])
     drop(sheet, lower, "sx", feed.strips[1])
@@ -601,8 +604,8 @@ def comparator():
     for index, strip in enumerate(pull.strips):
         drop(sheet, lower, "out" if index % 2 else "ref", strip)
     lead(sheet, lower, "g2", pull.bars[0], snap(pull.x1 + 0.3))
-    for index in range(17):
-        drop(sheet, lower, "sense" if index % 2 == 0 else "m" if "aabaabaa"[index // 2] == "a" else "g2",
+    for index in range(15):
+        drop(sheet, lower, "sense" if index % 2 == 0 else "m" if "aaabaaa"[index // 2] == "a" else "g2",
              inputs.strips[index + 1])
     lead(sheet, trim, "g1b", inputs.bars[0], snap(inputs.x0 - 0.3))
     lead(sheet, lower, "g2", inputs.bars[1], snap(inputs.x0 - 0.3))
@@ -618,7 +621,7 @@ def comparator():
     kick = mosfet(sheet, 61.5, row_n, "n", 0.84, [0.5, 0.15], nf=2, lvt=True, bar="bottom")
     clamp = mosfet(sheet, 63.32, row_n, "n", 2, 0.15, lvt=True, bar="bottom")
     hold = mosfet(sheet, 64.75, row_n, "n", 4, 2, nf=2, bar=[("bottom", 0), ("bottom", 1)])
-    output = mosfet(sheet, 70.0, row_n, "n", 4, 0.6, nf=8, dummies=1, bar="bottom")
+    output = mosfet(sheet, 70.0, row_n, "n", 3, 0.6, nf=6, dummies=1, bar="bottom")
     sheet.box("nsdm", left - 0.125, row_n - 0.125, output.x1 + 0.125, row_n + 4.125)
 
     # n row to the channels
@@ -646,20 +649,34 @@ def comparator():
     drop(sheet, top, "vss", hold.strips[2])
     lead(sheet, upper, "nb", hold.bars[0], snap(sum(hold.gates[0]) / 2))
     lead(sheet, upper, "ready", hold.bars[1], snap(sum(hold.gates[1]) / 2))
-    for index, net in enumerate(["m", "vss", "out", "vss", "out", "vss", "out", "vss", "m"], 1):
+    for index, net in enumerate(["m", "vss", "out", "vss", "out", "vss", "m"], 1):
         drop(sheet, top if net == "vss" else upper, net, output.strips[index])
     lead(sheet, upper, "m", output.bars[0], snap(sum(output.gates[4]) / 2))
 
     # resistors: xr1 (g1b at the left, g1 at the right) under xrb (rb at the left, vss at the right)
-    gate_resistor = poly_resistor(sheet, 3.1, 26.1, 72)
-    bias_resistor = poly_resistor(sheet, 6.0, 28.21, 60)
-    for end, channel, net, x in ((gate_resistor.ends[0], top, "g1b", 2.1), (gate_resistor.ends[1], top, "g1", 76.1),
+    gate_resistor = poly_resistor(sheet, 3.1, 26.1, 86)
+    bias_resistor = poly_resistor(sheet, 6.0, 28.21, 42)
+    for end, channel, net, x in ((gate_resistor.ends[0], top, "g1b", 2.1),
+                                 (gate_resistor.ends[1], top, "g1", gate_resistor.x1 + 1.0),
                                  (bias_resistor.ends[0], top, "rb", 5.0)):
         sheet.box("met1", x - 0.13, channel.y[net], x + 0.13, end[3])
         channel.land(net, x)
-    sheet.box("met1", 66.87, bias_resistor.ends[1][1], 67.13, height - 0.5)
+    sheet.box("met1", bias_resistor.x1 + 0.87, bias_resistor.ends[1][1], bias_resistor.x1 + 1.13, height - 0.5)
     for x in (0.25, width - 0.25):
         top.land("vss", x)
+
+    # well capacitor above the resistors, gate on nw, reached by a met3 riser at the right edge
+    # a p-tap row under it keeps the n row within 15 um of the substrate tie
+    tap(sheet, "p", 0.29, 29.22, width - 0.29, 29.51)
+    sheet.box("li", 0.06, 29.28, width - 0.06, 29.45)
+    sheet.box("psdm", 0.165, 28.9, width - 0.165, 29.635)
+    well_track = Channel(sheet, {"nw": 29.75})
+    cap = mosfet(sheet, left, 30.45, "n", 34, 4, nf=10, bar="bottom")
+    for strip in cap.strips:
+        tooth(sheet, strip, height - 0.25)
+    for index in (1, 4, 8):
+        lead(sheet, well_track, "nw", cap.bars[0], snap(sum(cap.gates[index]) / 2))
+    link(sheet, 91.2, (well_track, "nw"), (Channel(sheet, {"nw": row_p + 0.5}), "nw"))
 
     # risers between channels
     nb_x = snap(left + 3 * pitch + 2.3)
@@ -690,7 +707,7 @@ def comparator():
         sheet.label("met2", net, width - 0.2, channel.y[net])
     sheet.label("met2", "nw", width - 0.2, nw_y)
     sheet.label("met1", "vss", width / 2, 0.25)
-    for channel in (trim, lower, upper, top):
+    for channel in (trim, lower, upper, top, well_track):
         channel.draw()
     write(sheet)
     return SimpleNamespace(sheet=sheet, width=width, height=height, ref=lower.y["ref"], sense=lower.y["sense"],

@@ -2,9 +2,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 
-.PHONY: typical check test layout signoff gmid bench results plots crossings mismatch startup_hazard clean
+.PHONY: typical check test layout extract signoff gmid bench results plots crossings mismatch startup_hazard clean
 
-typical:
+typical: extract
 	signoff sim signoff/notrect.toml rectifier --corner tt
 
 check: test signoff
@@ -12,12 +12,16 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# GDS of every leaf and the macro, and the circuits without wire-load estimates for LVS
+# GDS of every leaf and the macro
 layout:
 	$(PYTHON) layout/notrect.py
-	$(PYTHON) layout/lvs_netlists.py
 
-signoff: layout
+# the macro's extraction, and the copy that the benches simulate with each group of parallel fingers merged
+extract: layout
+	signoff extract signoff/notrect_macro.toml notrect
+	$(PYTHON) layout/fingers.py build/extracted/notrect.spice build/simulated/notrect.spice
+
+signoff: extract
 	@set -e; for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
 		echo "signoff run $$config"; signoff run $$config; done
 
@@ -28,12 +32,12 @@ gmid:
 # one bench at one corner while designing: make bench BENCH=switch CORNER=slow_cold
 BENCH ?= switch
 CORNER ?= tt
-bench:
+bench: extract
 	signoff sim signoff/notrect.toml $(BENCH) --corner $(CORNER)
 
 # start-up from zero charge at fixed codes with its gate-low check alone, the command of a planted fault
 HAZARD_CORNER ?= tt
-startup_hazard:
+startup_hazard: extract
 	signoff sim signoff/notrect.toml startup_hazard --corner $(HAZARD_CORNER)
 
 # README tables and datasheet plots from the last whole run
@@ -45,11 +49,11 @@ plots: layout
 	$(PYTHON) layout/picture.py
 
 # each block's shortest testbench, nominal, at the crossings of the specification's ranges (outside CI)
-crossings:
+crossings: extract
 	$(PYTHON) notrect/crossings.py --jobs 4
 
 # the rectifier testbench over 30 mismatch samples at fast_hot and at ss, 70 C, low drive (outside CI)
-mismatch:
+mismatch: extract
 	$(PYTHON) notrect/mismatch.py --jobs 6
 
 clean:

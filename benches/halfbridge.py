@@ -9,7 +9,7 @@ from notrect.rectifier import (
 from notrect.spice import Corner, command
 
 WARMUP = 2
-# the latest code the trim can hold at the early end of the range: code 15 less the later step, less one
+# the latest code the trim can hold at the early end of the range: code 15 less the later steps, less one
 # code for a best reading on a flat top
 END_CODE = 15 - TRIM_LATER_STEPS - 1
 SAMPLE_CODES = (0, END_CODE)

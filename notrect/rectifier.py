@@ -19,9 +19,10 @@ TRIM_TEMP = 27.0
 TRIM_VPK = 4.2
 TRIM_CYCLES = 30
 TRIM_WINDOW = 20
-# the best reading sits on a flat top and can be a code that turns off early, and the legs' shift grows
-# with absolute temperature while the offset it cancels does not, so the held code is stepped one later
-TRIM_LATER_STEPS = 1
+# the best reading sits on a flat top that also holds codes whose switch bounces off and on at the start of
+# conduction, and the legs' shift grows with absolute temperature while the offset it cancels does not, so the
+# held code is stepped two codes later
+TRIM_LATER_STEPS = 2
 
 SETTLE_FIRST = 40
 SETTLE_CHUNK = 10
@@ -52,10 +53,19 @@ def bits(code):
     return ["vrec_m" if code >> bit & 1 else "vss_m" for bit in range(4)]
 
 
-def defines(netlist, cell):
+def defines(netlist, cell, depth=4):
     """Whether the netlist that signoff hands over already holds the cell, such as the macro's extraction."""
+    text = Path(netlist).read_text(errors="replace")
     pattern = re.compile(rf"^\s*\.subckt\s+{re.escape(cell)}\s", re.IGNORECASE | re.MULTILINE)
-    return bool(pattern.search(Path(netlist).read_text(errors="replace")))
+    if pattern.search(text):
+        return True
+    if depth == 0:
+        return False
+    for included in re.findall(r"^\s*\.include\s+\"?([^\"\s]+)\"?", text, re.IGNORECASE | re.MULTILINE):
+        path = Path(netlist).parent / included
+        if defines(path, cell, depth - 1):
+            return True
+    return False
 
 
 def circuit(corner, code_a, code_b, vpk, temp=None, precharge=None, pins=None):

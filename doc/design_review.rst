@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by readings that each hunted one kind of failure, and was
 changed where a failing case was shown. A second reading of the plan and the specification found four more cases
 (R1 to R4), which were taken into the first circuit. The first cut was then reviewed as netlists, testbenches
-and waveforms (R5 to R9), and the plan of work for the drawn macro once more (P1 to P5). This table keeps each case, what was done about it, and the
+and waveforms (R5 to R9), and the plan of work for the drawn macro once more (P1 to P6). This table keeps each case, what was done about it, and the
 test or run that covers it. Where the covering part is not built yet, the row says which part brings it, and the
 case stands in ``signoff/pending``.
 
@@ -84,7 +84,7 @@ case stands in ``signoff/pending``.
      - Held codes can turn off early when hot. The legs set a threshold that scales with absolute temperature
        while the offset they cancel does not, so a high code trimmed at 27 C moves about 5 mV earlier at 70 C,
        more than one step, and three random samples rarely reach such codes.
-     - The held code is stepped one code later after the search, about 5 mV. A single comparator cannot be
+     - The held code is stepped two codes later after the search, about 11 mV. A single comparator cannot be
        placed at its 3-sigma edge (see R5), so the rectifier testbench runs over 30 samples at fast_hot and at
        ss, 70 C with low drive instead, outside CI.
      - own rows ``turn_on_once`` and ``turn_on_every_cycle`` at every corner; ``make mismatch``
@@ -98,9 +98,10 @@ case stands in ``signoff/pending``.
      - medium
      - Rows run on extracted leaves lose the capacitance between the leaves, so the rectifier rows could pass as
        extracted without the whole macro being extracted.
-     - The rectifier and startup rows will run on the macro's own extraction. The leaf fallback is not used.
-     - pending: the macro is drawn and extracted, but the drawn comparator does not yet behave as its schematic
-       (``doc/failures.rst``)
+     - Every testbench that instantiates the macro (idle, halfbridge, rectifier, startup) runs on the macro's own
+       extraction, made by ``make extract`` and given as the cell ``notrect``. The other testbenches run on the
+       leaves' extractions.
+     - README, Layout
    * - R4
      - medium
      - A bias start-up ratio taken from the same transient reads 1.0 when the self-bias rests at zero current.
@@ -115,7 +116,7 @@ case stands in ``signoff/pending``.
      - More area where the offset is set (self-bias pair 8/4, xmf 14/0.5, xmi1 12/0.35, xmd2 4/0.35, xmpo
        12/0.35, mirror at 0.6 um) and the range centred by xmf. Static sigma at codes 0 and 15: 6.1 and 7.4 mV at
        slow_cold and tt, 5.9 and 6.3 mV at fast_hot. The half-bridge testbench gives, for each sample, the
-       turn-off of code 0 against zero current and that of code 13 (code 15 less the later step, less one code
+       turn-off of code 0 against zero current and that of code 12 (code 15 less the two later steps, less one code
        for a flat-top reading) against the 2% reverse-charge lateness, at 27 C and 4.2 V and at the corner. The
        static ``code0_late`` row on the comparator testbench is replaced by this turn-off, which includes the
        comparator's delay.
@@ -148,24 +149,28 @@ case stands in ``signoff/pending``.
    * - R9
      - low
      - The body-bias selector had no vss pin, so its extraction tied the substrate to a made-up ground.
-     - It has a vss pin and a p-tap, and its well's capacitance estimate goes to vss.
+     - It has a vss pin and a p-tap. The well's capacitance to the substrate now comes from the extraction.
      - LVS of the drawn macro in ``signoff/notrect_macro.toml``
    * - P1
      - high
      - Once a leaf is simulated from its layout, a fault that patches only its schematic changes nothing that
        is simulated.
-     - The rows still run on the schematic (see R3), so the circuit faults patch the schematic. The layout fault
-       patches ``layout/notrect.py`` and is caught by LVS.
+     - Both circuit faults carry the same slip into ``layout/notrect.py``, and their build redraws the GDS and,
+       for the start-up fault, extracts the macro again. The layout fault patches ``layout/notrect.py`` alone
+       and is caught by LVS.
      - faults check of both configurations
    * - P2
      - high
      - A coverage row on code 15 misses the code that is actually held, one code later.
-     - The late-side row takes code 13: code 15 less the later step, less one code for a flat-top reading.
+     - The late-side row takes code 12: code 15 less the two later steps, less one code for a flat-top reading.
      - ``end_code_in_time``
    * - P3
      - medium-high
      - An extracted macro costs about 1.7 times the schematic's CPU time.
-     - Not met yet, since the rows run on the schematic. The CPU time of every testbench is in the README.
+     - The extraction holds one device per finger (364 against 154 in the schematic) and cost 2.4 times the
+       schematic's CPU time on the rectifier testbench. Parallel fingers are merged before simulation
+       (``layout/fingers.py``), which brings it to about the schematic's cost. The comparison run and the CPU
+       time of every testbench are in the README.
      - README CPU table
    * - P4
      - medium
@@ -177,3 +182,12 @@ case stands in ``signoff/pending``.
      - mismatch_factor cannot place one comparator at its 3-sigma edge.
      - Rectifier runs over 30 samples at fast_hot and at ss, 70 C, low drive, outside CI.
      - ``make mismatch``
+   * - P6
+     - high
+     - Found on the extraction: the selected well of each switch floats while its terminal is near VREC, and the
+       terminal's edge pumps it by up to 0.3 V. It is the body of the comparator's input devices, so their
+       threshold moved during turn-on. The turn-on at slow_cold took 2.6 to 3.3 ns, and the gate bounced off and
+       on again within 3 ns of turning on at the held codes at tt and fast_hot.
+     - A capacitor of about 1.1 pF from the selected well to vss in each comparator (ten nfet fingers of
+       3.4/4 um under the resistors).
+     - ``turn_on_delay`` and ``turn_on_once`` on the macro's extraction

@@ -44,7 +44,8 @@ Fix: the held code is stepped one code later after the search (``TRIM_LATER_STEP
 ``notrect/rectifier.py``). In the same testbench at tt, run again, the nominal part moved from code 6 to code 5
 and its reverse charge from 0.18% to 0.47%, and every sample turned off 3.2 ns or more after zero current with
 one turn-on a cycle. The same margin covers part of the threshold drift with temperature (case R1 in the design
-review).
+review). On the macro's extraction a second later step was needed (see "Turn-on slowed and bouncing on the
+extraction").
 
 Switch gate held low while the comparator bias was dead
 -------------------------------------------------------
@@ -176,8 +177,14 @@ Attempts, each with a static sweep of sense against ref with the well held at re
    range. A version written finger by finger as drawn, with xmpo widened to centre it again, reached 1.25 to
    1.29 but then failed ``end_code_in_time`` at fast_hot in 9 of 30 samples.
 
-The row stands in ``signoff/pending`` with its figure. The fix needs the g1 line resized together with the
-centring, and is to be made with the drawn comparator (next entry).
+4. The comparator written finger by finger as drawn, with xmno at four fingers instead of six, so that xmi1 trips
+   at a higher current density: spread 1.18 at fast_hot, 1.03 at tt and 1.06 at slow_cold on the comparator
+   testbench. This is the circuit kept (next entry).
+
+The drain headroom of xmf at code 15 is the source-gate voltage of xmi1 at its trip current less the code 15
+threshold, so it is set by the trip current and not by the length of xmd1. Widening xmpo instead gives the same
+headroom but slows the turn-on at slow_cold, and at fast_hot one of 30 samples then glitched its gate off for
+0.15 ns on the terminal's fast edge.
 
 Drawn comparator fingers moved the trim range
 ---------------------------------------------
@@ -192,9 +199,65 @@ Cause: the kit's models give a 1 um finger more current than its share of one wi
 narrow-width terms and the bins depend on the instance's w. xmf in fourteen 1 um fingers delivered about seven
 trim units more than one 14 um device. Writing nf= on the schematic does not reproduce it.
 
-Fix: not made yet. The comparator is to be written finger by finger as drawn and centred again on that
-schematic, so that schematic and layout agree. Until then signoff/notrect.toml simulates every leaf from its
-schematic, and the macro's drawn layout is signed off for DRC, LVS and its idle current alone.
+Fix: the comparator is written finger by finger as drawn and centred again on that schematic. xr1 is 86 um and
+xrb 42 um, which scales the step to about 5.5 mV at tt. Because xr1 carries almost no current at code 0, this
+moves the early end of the range and leaves code 0 in place, where the turn-on delay at slow_cold needs it. xmf is
+six fingers of 1/1.35 um. The extraction reproduces the schematic's static thresholds within 0.01 mV at tt and
+fast_hot. Over 30 samples the half-bridge testbench gives, in ns (worst sample and 3 sigma), on the schematic and
+on the macro's own extraction with its fingers merged (``make extract``, then ``signoff sim signoff/notrect.toml
+halfbridge --corner X --samples 30``):
+
+=========================  ============  ============  ============  ==========================
+Row                        tt            slow_cold     fast_hot      Netlist
+=========================  ============  ============  ============  ==========================
+turn_on_delay              1.77          2.33          1.65          schematic
+code0_late                 25.5 / 22.9   20.7 / 15.2   36.7 / 32.1   schematic
+end_code_in_time           11.4 / 9.9    9.8 / 9.1     8.7 / 8.2     schematic
+turn_on_delay              2.30          3.35          2.27          extraction
+code0_late                 25.1 / 19.2   7.2 / 1.4     29.5 / 24.0   extraction
+end_code_in_time           12.6 / 10.8   9.4 / 7.8     12.1 / 10.2   extraction
+=========================  ============  ============  ============  ==========================
+
+The extraction's wiring on the comparator's signal nodes (m 17 fF, g2 15 fF, out 13 fF) slows the turn-on at
+slow_cold by about 0.9 ns, past the 2.5 ns of the own row (next entries). The idle current is 15.5 uA at tt and
+23.6 uA at fast_hot on the drawn macro.
+
+Turn-on slowed and bouncing on the extraction
+---------------------------------------------
+
+On the macro's extraction (``make extract``, ``signoff sim signoff/notrect.toml halfbridge --corner slow_cold
+--samples 30``) the turn-on delay at code 0 was 2.63 to 3.35 ns at slow_cold, every sample past the 2.5 ns of the
+own row, against 1.77 to 2.33 ns on the schematic. In the rectifier testbench at tt and fast_hot the held codes
+turned on, off and on again within 3 ns at the start of conduction, so the own row ``turn_on_once`` read 3, and
+at tt VCE fell to 88.6% (``signoff sim --samples 0 signoff/notrect.toml rectifier --corner tt``).
+
+Cause: the selected well nw is the body of xmi1 and xmd2. While the terminal is near VREC neither selector device
+conducts, the terminal's edge pumps the well up to 0.34 V above VREC, and the well falls again by 0.2 V within
+3 ns of the switch turning on. The body effect moved the input devices' threshold with it. The schematic's
+10 fF well estimate hid this, because the extraction adds the large drain junction of MP1 that couples the
+terminal into the well. The wiring on m, g2 and out (17, 15 and 13 fF) adds about 0.6 ns at slow_cold.
+
+Fix: a capacitor of about 1.1 pF from nw to vss in each comparator, ten nfet fingers of 3.4/4 um under the
+resistors, with a p-tap row that keeps the n row within 15 um of a substrate tie. An ideal 1 pF to vrec gave
+1.35 to 2.17 ns. On the extraction the turn-on delay at slow_cold is then 1.35 to 2.09 ns over 30 samples,
+and the held codes at tt turn on once a cycle. The cell grew from 29.85 to 34.6 um in height, and the macro to
+7495 um2.
+
+Operating current of the finger-by-finger comparator
+----------------------------------------------------
+
+With the comparator written finger by finger and centred again, PCE on the rectifier testbench fell from 90.6% to
+about 84% at tt and from 88.4% to about 81% at fast_hot, below the stretch rows' 88% and 80% and above the
+specification's 75%. The idle current rose only from 12.8 to 15.5 uA.
+
+Cause: the narrow fingers carry more current than the wide devices they replace, and the larger step needed a
+larger bias current. A transient of one comparator and buffer at slow_cold with the terminal and VREC waveforms of
+the rectifier (code 6) draws 22.1 uA from ref and 10.0 uA from sense, against 10.1 and 2.7 uA for the comparator
+of run R4. For both comparators that is about 60 uW of the 1 mW delivered. Most of it flows in xmi1 (twelve
+1 um fingers, about 15 uA at threshold) and in the output stage while the switch conducts.
+
+Fix: not made yet. xmi1 and the output mirror must be narrowed in fingers, and the range centred again on the
+extraction.
 
 Held codes early at 70 C on the slow process
 --------------------------------------------
@@ -203,17 +266,27 @@ Held codes early at 70 C on the slow process
 the codes at ss, 70 C with 3.78 V drive. Every sample turned on two to four times a cycle, and 24 of them missed
 90% VCE (85.1% worst). At fast_hot 6 of 30 samples turned on up to three times, with VCE met (94.7%).
 
-Cause: the half-bridge testbench at that crossing (nominal) puts the last late code at 9 under the trim's
-condition and at 7 at 70 C and 3.78 V, so the held code, one below the best reading, turns off early at the
-corner. The own coverage rows check codes 0 and 13 under both conditions, not the drift of the code that is
-held.
+Cause: the static threshold of the held code moves with temperature, by 1.4 to 2.0 codes early from 27 C to 70 C
+and 1.4 codes late at 0 C at every process (half-bridge testbench on the finger-by-finger comparator before its
+final centring, nominal, against DC thresholds at the same VREC). The shift of the turn-off delay adds 0.1 to 0.25
+codes in the same direction, and the slope of sense against ref at zero current changes by under 1%, because the
+switch's gate drive sits near its zero-temperature-coefficient point. Two terms carry the static shift. The
+current left in xr1 at code 0 rises from 38 to 180 nA at tt, because xmf and xmd1 of different lengths change their
+ratio from 1.04 to 1.12 and xmn1 (l=2) outgrows the 15 units (l=4). The unit current times xr1 also rises 7.6%,
+because the unit current is PTAT over a resistor of the same type as xr1.
 
-Fix: not made yet. One more later step would cover it at 70 C, but at slow_cold the held codes already turn off
-10 to 13 ns late (1.4% reverse charge over three samples), close to the 15 ns that give 2%. The drift must be cut at
-its cause, in the temperature coefficient of the trim step against that of the comparator's delay. The crossing
-run (``make crossings`` on commit c5eb09d, ``doc/crossings.rst``) shows the cold side too: at ff, 0 C with high
-drive the held codes turn off late enough for 4.37% reverse charge (5.04% with res/cap high), against 1.33% on the
-first cut, while ss, 70 C with low drive gives VCE 87.85% with three turn-ons a cycle.
+Attempt: mirror fingers equal to those of the devices they must track (xmd1 as xmf, xmn1 as 15 units) and xrb in
+n-diffusion (res_generic_nd, whose coefficient in ngspice is 1.45e-3/K against 0.55e-3/K for res_high_po) halve
+the drift, to 1.0 to 1.3 codes hot and 0.9 to 1.25 codes cold over 10 samples. At ss, 70 C, low drive 7 of 20
+held codes were still early. The residual comes from the input pair's own threshold, about +0.075 mV/K. The
+diffusion xrb no longer shares a corner with xr1, so the step changes with the resistor corner and code 15 at
+ff fell below the code that ff, 0 C, high drive needs. This is not adopted, and the layout script draws no
+diffusion resistor yet.
+
+One more later step would cover the hot side, but the cold side is then late by the same amount: the crossing
+run (``make crossings`` on commit c5eb09d, ``doc/crossings.rst``) gave 4.37% reverse charge at ff, 0 C with high
+drive (5.04% with res/cap high), while ss, 70 C with low drive gave VCE 87.85% with three turn-ons a cycle. The
+drift must be cut at its cause, and the case stays in ``signoff/pending``.
 
 Switch held low above the hazard VREC during start-up
 -----------------------------------------------------

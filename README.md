@@ -29,7 +29,7 @@ switches. Each PMOS switch is driven by a self-biased common-gate push-pull comp
 (`make gmid` prints the kit's gm/ID against current density), through a two-stage tapered buffer. The comparator
 senses the terminal against VREC at the switch's own drain and source. Its output falls while the terminal is
 above VREC and rises at the turn-off threshold, which four binary-weighted trim legs (15 unit instances) move
-earlier in steps of about 3.5 mV from a late code 0. A body-bias selector ties each PMOS well to the higher of
+earlier in steps of about 5.5 mV from a late code 0. A body-bias selector ties each PMOS well to the higher of
 its terminal and VREC. Until the comparator bias runs, a start-up latch holds the comparator output at VREC, so
 the switch stays off and the bridge rectifies passively, and it lets go once the bias carries half its current.
 
@@ -53,7 +53,7 @@ the switch stays off and the bridge rectifies passively, and it lets go once the
 | circuits/notrect_bodybias.spice | cross-coupled PMOS well selector |
 | circuits/notrect_wires.spice | `notrect_routes`, the drawn resistance of the conduction paths (2.6 to 4.7 Ohm on each pin, doc/routes.rst), placed by every testbench between the pins and the outside |
 | layout/notrect.py | klayout.db script that draws every leaf and the macro into build/gds/ and prints the drawn resistance of each conduction path |
-| layout/lvs_netlists.py | writes the circuits without their wire-load estimates into build/lvs/, for LVS of the drawn macro |
+| layout/fingers.py | writes the macro's extraction with each group of parallel fingers as one instance into build/simulated/, the netlist that the macro's testbenches simulate |
 | layout/picture.py | draws doc/notrect_layout.png from the macro's GDS |
 | benches/ | testbenches: plain decks (switch, idle, comparator, bias_start) and Python commands (halfbridge, rectifier, startup) |
 | notrect/ | measurements, trim procedure, deck runner, the gm/ID sweep, and the generators of the README tables, doc/crossings.rst, doc/rectifier_mismatch.rst and doc/turn_off_prediction.rst |
@@ -115,8 +115,8 @@ are listed in `signoff/pending`.
 
 ## Trim coverage
 
-The comparator's offset has a static sigma of 6.1 mV at code 0 and 7.4 mV at code 15 at slow_cold and tt, and 5.9
-and 6.3 mV at fast_hot (30 samples each, a sweep of sense against ref with the well held at ref). The half-bridge
+The comparator, written finger by finger as drawn, has a static offset sigma of 5.3 mV at code 0 and 6.4 mV at
+code 15 at tt (30 samples of its extraction, a sweep of sense against ref with the well held at ref). The half-bridge
 testbench shows over 30 fixed-seed samples at every corner that every sample can be trimmed. It runs the macro
 itself from the 1.65 kOhm source at the operating VREC (0.39 vpk), with a new code on each comparator every cycle,
 once at the trim's own condition (27 C, 4.2 V) and once at the corner. Each switch's turn-off is taken against
@@ -125,7 +125,7 @@ the zero of its current.
 | Row | Figure | Limit |
 |---|---|---|
 | code0_late | code 0 turns off after zero current, under both conditions | at least 0 ns, every sample and at 3 sigma |
-| end_code_in_time | code 13 (code 15 less the later step, less one code for a flat-top reading) turns off no later than the 2% reverse-charge lateness (about 15.2 ns at every corner, from the drive and VREC) | at least 0 ns of margin, every sample and at 3 sigma |
+| end_code_in_time | code 12 (code 15 less the two later steps, less one code for a flat-top reading) turns off no later than the 2% reverse-charge lateness (about 15.2 ns at every corner, from the drive and VREC) | at least 0 ns of margin, every sample and at 3 sigma |
 | turn_on_delay | terminal rising through VREC to the gate at half swing, code 0 | at most 2.5 ns, every sample |
 
 The rectifier testbench over 30 samples at fast_hot and at ss, 70 C, low drive (`make mismatch`, outside CI) is in
@@ -139,9 +139,9 @@ The rectifier and startup testbenches first run the trim procedure at 27 C and 4
 process and mismatch sample, then hold the codes at the corner. Each evaluation starts from VREC precharged to
 0.39 vpk and reads the mean VREC of cycles 10 to 30. Comparator A is searched with B at code 0, then B with A held,
 at most eight readings each: codes 0, 5, 10 and 15, then single steps from the best reading. Among the codes read
-within 0.3 mV of the best reading the lowest (latest turn-off) is kept, and the held code is then stepped one code
-later. That step covers the flat top of VREC against code, on which the best reading can turn off early, and part
-of the legs' drift with temperature. The untrimmed figures use code 0 on both comparators.
+within 0.3 mV of the best reading the lowest (latest turn-off) is kept, and the held code is then stepped two codes
+later. The steps cover the flat top of VREC against code, which also holds codes whose switch bounces off and on at
+the start of conduction, and part of the legs' drift with temperature. The untrimmed figures use code 0 on both comparators.
 
 ## Layout
 
@@ -159,12 +159,40 @@ sink at each end.
 | ta0..ta3 | met2 | left edge |
 | tb0..tb3 | met2 | right edge |
 
-The macro is 200.05 x 30.10 um (6022 um2, against a target of 8000 um2). It is DRC clean in KLayout's and Magic's
+The macro is 215.05 x 30.10 um (6473 um2, against a target of 8000 um2). It is DRC clean in KLayout's and Magic's
 decks and matches its schematic in LVS, both in `signoff/notrect_macro.toml`, where the idle testbench also runs on
-its extraction at every corner. The rows of `signoff/notrect.toml` still run on the schematic: the drawn
-comparator's narrow fingers turn it off about 22 mV later than its schematic at tt, so it is to be written finger
-by finger and centred again before the rows move to the macro's extraction (doc/failures.rst). The drawn
-resistance of the conduction paths is in doc/routes.rst and is carried by `notrect_routes`.
+its extraction at every corner. The comparator is written finger by finger as drawn, so its schematic and its
+extraction give the same static thresholds within 0.01 mV. The drawn resistance of the conduction paths is in
+doc/routes.rst and is carried by `notrect_routes`, because the extraction holds capacitance only.
+
+The rows of `signoff/notrect.toml` run on the drawn layout. Each leaf has its layout key, so signoff extracts it
+and the plain-deck testbenches simulate that extraction. The macro's own extraction is written by `make extract`,
+which every sign-off target runs first, and is given to every testbench that instantiates the macro as the cell
+`notrect` (the `[[cell]]` entry). Before it is simulated, `layout/fingers.py` writes each group of parallel fingers
+(same nets, model, width and length) as one instance with `m` and `mult` set to the finger count. `m` multiplies
+the device and `mult` divides the kit's threshold mismatch by the square root of the count, so the group draws the
+spread of its summed fingers, though not the same sample as the fingers drawn one by one. This cuts the
+instances from 364 to 169.
+
+| Testbench | Netlist |
+|---|---|
+| switch, comparator, bias_start | the leaves' extractions (signoff) |
+| idle, halfbridge, rectifier | the macro's extraction, fingers merged (build/simulated/notrect.spice) |
+| startup, startup_hazard | the macro's extraction, fingers merged, and the extractions of the bridge and body-bias leaves for the DC run that gives the hazard VREC |
+
+The merging was compared on the rectifier testbench at tt, nominal, on an earlier centring of the same drawn
+comparator (`signoff sim --samples 0 signoff/notrect.toml rectifier --corner tt`, with the cell's netlist set to
+build/extracted/notrect.spice and to build/simulated/notrect.spice):
+
+| Figure | Fingers one by one | Fingers merged |
+|---|---|---|
+| held codes | 8 / 6 | 8 / 6 |
+| VREC (V) | 1.5704 | 1.5703 |
+| PCE (%) | 82.623 | 82.627 |
+| reverse charge (%) | 0.1992 | 0.1992 |
+| VCE (%) | 89.67 | 90.29 |
+| most turn-ons a cycle | 3 | 3 |
+| CPU (s) | 1185 | 496 |
 
 ![macro layout](doc/notrect_layout.png)
 
@@ -183,7 +211,8 @@ its reason.
 |---|---|
 | `make` | the rectifier testbench at the typical corner, printing its figures |
 | `make check` | the unit tests, the layout, and `signoff run` on every configuration in `signoff/` (the test command of CI) |
-| `make layout` | the GDS of every leaf and the macro, and the circuits without wire-load estimates for LVS |
+| `make layout` | the GDS of every leaf and the macro |
+| `make extract` | the layout, the macro's extraction (`signoff extract`) and its copy with merged fingers in build/simulated/ |
 | `make gmid` | gm/ID against current density for the comparator's devices at tt and slow_cold |
 | `make bench BENCH=switch CORNER=slow_cold` | one testbench at one corner |
 | `make startup_hazard` | the start-up from zero charge at fixed codes with its gate-low check alone, at tt (the command of the planted start-up fault) |

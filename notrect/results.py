@@ -12,6 +12,9 @@ from notrect.crossings import FIGURE
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow_cold", "fast_hot")
+# signoff names a netlist given in the configuration "configured": here the macro's own extraction and, for the
+# leaf testbenches, the leaves' extractions that signoff makes from their layout keys
+VIEWS = {"configured": "extracted"}
 
 
 def limits():
@@ -38,7 +41,7 @@ def values(run):
             corner = where.split(" sample ")[0].split(",")[0]
             kind = "3sigma" if "3sigma" in where else "samples" if " sample " in where else "nominal"
             table[record["row"]][(corner, kind)].append(float(record["value"]))
-            views[record["row"]].add(record["netlist"])
+            views[record["row"]].add(VIEWS.get(record["netlist"], record["netlist"]))
     return table, views
 
 

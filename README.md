@@ -62,56 +62,57 @@ the switch stays off and the bridge rectifies passively, and it lets go once the
 
 ## Results
 
-Every figure below is from the schematic (the rows of `signoff/notrect.toml` do not run on the drawn layout yet),
-from run R4: `.ci/run` with an empty HOME in a clean clone of commit ffe9692 on 2026-12-23, on 8 cores shared
-with the crossing run, 23 minutes, ending in `SIGNOFF OPEN` for notrect.toml and `SIGNOFF PASS` for
-notrect_macro.toml. The table is made by `make results` (`notrect/results.py`) from that run's
-`build/signoff/notrect/spec/values.csv`. Rows with mismatch are judged on their fixed-seed samples alone, so their
-nominal value is not listed. The 3sigma rows are judged on the mean less and plus three sigma of the same 30 samples. trim_step_spread was not measured
-in R4, because the row lacked its reason for not using vdd; it is 1.00 to 1.02 at tt and slow_cold and 1.62 at
-fast_hot (`signoff sim signoff/notrect.toml comparator --corner X`).
+Every figure below is from the drawn layout, from run R5: `.ci/run` with an empty HOME in a clean clone of
+commit 78e3c33 on 2026-12-23, on 8 cores, 18 minutes, ending in `SIGNOFF OPEN` for notrect.toml and
+`SIGNOFF PASS` for notrect_macro.toml. "extracted" means the macro's own extraction for the rows of the idle,
+halfbridge, rectifier and startup testbenches, and the leaves' extractions for the rows of the switch,
+comparator and bias_start testbenches (see Layout). The table is made by `make results` (`notrect/results.py`)
+from that run's `build/signoff/notrect/spec/values.csv`. Rows with mismatch are judged on their fixed-seed
+samples alone, so their nominal value is not listed. The 3sigma rows are judged on the mean less and plus three
+sigma of the same 30 samples.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|---|---|
-| vrec_tt | ≥ 1.3 ≤ 1.9 | V | 1.641 | - | - | schematic |
-| vrec | ≥ 1.3 ≤ 1.9 | V | 1.641 | 1.472 | 1.784 | schematic |
-| pce | ≥ 75 | % | (3 samples 90.46 to 90.61) | (3 samples 90.16 to 90.27) | (3 samples 88.28 to 88.43) | schematic |
-| vce | ≥ 90 | % | (3 samples 93.7 to 93.97) | (3 samples 92.86 to 93.08) | (3 samples 94.64 to 94.69) | schematic |
-| reverse_charge | ≤ 2 | % | (3 samples 0.3502 to 0.4987) | (3 samples 1.012 to 1.252) | (3 samples 0.1911 to 1.118) | schematic |
-| reverse_untrimmed | stretch | % | 9.137 | 4.949 | 12.71 | schematic |
-| startup | ≤ 150 | us | 30.37 | 37.55 | 27.09 | schematic |
-| iq | ≤ 25 | uA | 12.76 | - | - | schematic |
-| ron_total | ≤ 130 | Ohm | 67.51 | 98.13 | 58.94 | schematic |
-| comparator_start | ≥ 0.9 ≤ 1.1 |  | 1 | 1 | 1 | schematic |
+| vrec_tt | ≥ 1.3 ≤ 1.9 | V | 1.578 | - | - | extracted |
+| vrec | ≥ 1.3 ≤ 1.9 | V | 1.578 | 1.438 | 1.708 | extracted |
+| pce | ≥ 75 | % | (3 samples 83.74 to 85.06) | (3 samples 85.58 to 86.13) | (3 samples 80.71 to 82.22) | extracted |
+| vce | ≥ 90 | % | (3 samples 93.98 to 94.05) | (3 samples 92.96 to 93.02) | (3 samples 94.29 to 94.38) | extracted |
+| reverse_charge | ≤ 2 | % | (3 samples 0.4941 to 0.9221) | (3 samples 0.1659 to 0.8636) | (3 samples 0.2564 to 0.3082) | extracted |
+| reverse_untrimmed | stretch | % | 9.052 | 4.578 | 13.36 | extracted |
+| startup | ≤ 150 | us | 28.97 | 35.61 | 26.32 | extracted |
+| iq | ≤ 25 | uA | 15.45 | - | - | extracted |
+| ron_total | ≤ 130 | Ohm | 67.5 | 98.09 | 58.87 | extracted |
+| comparator_start | ≥ 0.9 ≤ 1.1 |  | 1 | 1 | 1 | extracted |
 | trim_search | ≤ 0.5 | points | not measured | | | |
 | model_pce | ≤ 3 | points | not measured | | | |
-| pce_typ_stretch | ≥ 88 stretch | % | 90.7 | - | - | schematic |
-| pce_stretch | ≥ 80 stretch | % | 90.7 | 90.43 | 88.64 | schematic |
-| turn_on_once | ≤ 1 |  | 1 | 1 | 1 | schematic |
-| turn_on_every_cycle | ≥ 1 |  | 1 | 1 | 1 | schematic |
-| turn_on_delay | ≤ 2.5 | ns | (30 samples 1.091 to 1.87) | (30 samples 1.858 to 2.541) | (30 samples 0.7589 to 1.793) | schematic |
-| turn_on_delay_held | ≤ 2.5 stretch | ns | 3.385 | 3.924 | 2.971 | schematic |
-| code0_late | ≥ 0 | ns | (30 samples 24.07 to 40.96) | (30 samples 12.3 to 29.41) | (30 samples 24.74 to 43.65) | schematic |
-| code0_late_3sigma | ≥ 0 | ns | mean ± 3 sigma 19.56 to 46.5 | mean ± 3 sigma 9.591 to 33.34 | mean ± 3 sigma 20.1 to 50.66 | schematic |
-| end_code_in_time | ≥ 0 | ns | (30 samples 6.724 to 15.15) | (30 samples 5.159 to 14.36) | (30 samples 0.5948 to 14.69) | schematic |
-| end_code_in_time_3sigma | ≥ 0 | ns | mean ± 3 sigma 8.18 to 17.43 | mean ± 3 sigma 6.428 to 16.25 | mean ± 3 sigma 2.623 to 20.83 | schematic |
-| trim_step_spread | ≤ 1.3 |  | not measured | | | |
+| pce_typ_stretch | ≥ 88 stretch | % | 83.8 | - | - | extracted |
+| pce_stretch | ≥ 80 stretch | % | 83.8 | 85.44 | 80.93 | extracted |
+| turn_on_once | ≤ 1 |  | 1 | 1 | 2 | extracted |
+| turn_on_every_cycle | ≥ 1 |  | 1 | 1 | 1 | extracted |
+| turn_on_delay | ≤ 2.5 | ns | (30 samples -0.853 to 1.069) | (30 samples 1.359 to 1.987) | (30 samples -0.7692 to 1.555) | extracted |
+| turn_on_delay_held | ≤ 2.5 stretch | ns | 3.465 | 3.684 | 3.18 | extracted |
+| code0_late | ≥ 0 | ns | (30 samples 30.37 to 43.93) | (30 samples 17.31 to 29.82) | (30 samples 43.27 to 59.47) | extracted |
+| code0_late_3sigma | ≥ 0 | ns | mean ± 3 sigma 27.57 to 48.37 | mean ± 3 sigma 14.55 to 34.23 | mean ± 3 sigma 40.09 to 63.1 | extracted |
+| end_code_in_time | ≥ 0 | ns | (30 samples 12.85 to 16.98) | (30 samples 11.03 to 15.16) | (30 samples 7.876 to 18.61) | extracted |
+| end_code_in_time_3sigma | ≥ 0 | ns | mean ± 3 sigma 11.64 to 18.02 | mean ± 3 sigma 9.366 to 17.17 | mean ± 3 sigma 6.668 to 21.27 | extracted |
+| trim_step_spread | ≤ 1.3 |  | 1.034 | 1.059 | 1.181 | extracted |
 
-The nominal runs of R4 held codes 9/9 at tt, 7/7 at slow_cold and 8/10 at fast_hot, with one turn-on of each
-switch in every cycle. doc/turn_off_prediction.rst compares their turn-off with the half-bridge testbench's. The
-start-up testbench's first comparator-driven turn-on comes at 6.8, 11.6 and 5.1 us at tt, slow_cold and fast_hot,
-and no gate stays low for over half a period above the VREC at which a switch with its gate low passes 10 uA
-(0.590, 0.721 and 0.406 V). The plots below are from run R2 of the first cut's comparator and are kept until
-`make plots` can be run on a whole run of this one.
+The nominal runs of R5 held codes 8/8 at tt and slow_cold and 9/9 at fast_hot. At tt and slow_cold each switch
+turns on once a cycle. At fast_hot the held codes turn off early at 70 C and one switch turns on twice in a cycle
+(`turn_on_once`, pending with the drift of the held code). doc/turn_off_prediction.rst compares the rectifier's
+turn-off with the half-bridge testbench's. The start-up testbench's first comparator-driven turn-on comes at 6.6,
+10.0 and 5.1 us at tt, slow_cold and fast_hot, and no gate stays low for over half a period above the VREC at which
+a switch with its gate low passes 10 uA (0.590, 0.722 and 0.405 V). PCE is 81 to 86%, below the stretch rows'
+88% and 80% in places, because the comparator written finger by finger draws about 2.4 times the operating current
+of the earlier one (doc/failures.rst). The plots below are from run R2 of the first cut's comparator and are kept
+until `make plots` is run on a whole run of this one.
 
 ![rectifier waveforms at tt](doc/rectifier_tt.png)
 
 ![comparator threshold against code](doc/thresholds.png)
 
 Outside CI, `make crossings` ran each testbench once at seven crossings of the specification's ranges
-(doc/crossings.rst, commit c5eb09d, the same circuits as R4). It found the held code drifting with temperature:
-VCE 87.85% with three turn-ons a cycle at ss, 70 C, low drive, and 4.37% reverse charge at ff, 0 C, high drive. Both
-are listed in `signoff/pending`.
+(doc/crossings.rst). Its result is described there, with the commit it ran on.
 
 ## Trim coverage
 
@@ -128,8 +129,13 @@ the zero of its current.
 | end_code_in_time | code 12 (code 15 less the two later steps, less one code for a flat-top reading) turns off no later than the 2% reverse-charge lateness (about 15.2 ns at every corner, from the drive and VREC) | at least 0 ns of margin, every sample and at 3 sigma |
 | turn_on_delay | terminal rising through VREC to the gate at half swing, code 0 | at most 2.5 ns, every sample |
 
+A negative turn-on delay means that the gate reaches half swing before the terminal crosses VREC, because code 0
+lies about 46 mV below zero at tt. The brief reverse current that this causes is part of the rectifier rows'
+reverse charge.
+
 The rectifier testbench over 30 samples at fast_hot and at ss, 70 C, low drive (`make mismatch`, outside CI) is in
-doc/rectifier_mismatch.rst. It shows that the held code drifts early by about two codes from 27 C to 70 C on the
+doc/rectifier_mismatch.rst, run on the schematic of commit 15cd17b before the comparator was written finger by
+finger. It shows that the held code drifts early by about two codes from 27 C to 70 C on the
 ss process, so that every sample there turns on more than once a cycle. That case is open (signoff/pending).
 doc/turn_off_prediction.rst sets the half-bridge testbench's turn-off of the held codes beside the rectifier's.
 
@@ -150,7 +156,8 @@ placed in the middle, and halves A and B mirror each other on either side. Each 
 selector sit on the bridge's vrec plate. Each comparator has its own p-tap guard ring and senses its terminal and
 VREC at its own switch's plates. Its matched devices (xmb1/xmb2, xmf with xmd1, xmi1/xmd2, xmnm/xmno, xmb3/xmb4)
 are interdigitated or common-centroid with dummies at both ends, and the 15 trim units form one row with a dummy
-sink at each end.
+sink at each end. Above its resistors each comparator carries a capacitor of about 1.1 pF from its selected well
+to vss (design review P6).
 
 | Pin | Layer | Place |
 |---|---|---|
@@ -159,7 +166,7 @@ sink at each end.
 | ta0..ta3 | met2 | left edge |
 | tb0..tb3 | met2 | right edge |
 
-The macro is 215.05 x 30.10 um (6473 um2, against a target of 8000 um2). It is DRC clean in KLayout's and Magic's
+The macro is 215.05 x 34.85 um (7495 um2, against a target of 8000 um2). It is DRC clean in KLayout's and Magic's
 decks and matches its schematic in LVS, both in `signoff/notrect_macro.toml`, where the idle testbench also runs on
 its extraction at every corner. The comparator is written finger by finger as drawn, so its schematic and its
 extraction give the same static thresholds within 0.01 mV. The drawn resistance of the conduction paths is in
@@ -225,23 +232,29 @@ and prints `signoff/pending`. ngspice 45, Magic, Netgen, signoff and the sky130A
 
 ## CPU time
 
-CPU time of each testbench in run R4, from the `cpu_s` figure that the command testbenches print (their own and
-their ngspice runs' CPU time) and, for the plain decks, ngspice's elapsed time on one thread. The comparator
-testbench did not run in R4 (its row lacked a reason, see Results); it takes about 0.3 CPU-minutes a corner.
+CPU time of each testbench in run R5, from the `cpu_s` figure that the command testbenches print (their own and
+their ngspice runs' CPU time) and, for the plain decks, ngspice's elapsed time on one thread.
 
 | Testbench | Runs | CPU minutes |
 |---|---|---|
-| bias_start | 3 | 0.2 |
-| halfbridge | 93 | 9.0 |
-| idle | 1 | 0.2 |
-| rectifier | 12 | 72.9 |
-| startup | 3 | 15.1 |
+| bias_start | 3 | 0.4 |
+| comparator | 3 | 3.2 |
+| halfbridge | 93 | 9.3 |
+| idle | 1 | 0.1 |
+| rectifier | 12 | 90.7 |
+| startup | 3 | 18.2 |
 | switch | 3 | 0.0 |
-| all | 115 | 97.3 |
+| all | 118 | 121.9 |
 
-The faults check (the gate swap on ron_total and the start-up fault's short command) took about 1.1 minutes of
-wall time and notrect_macro.toml about 0.6 minutes, on a few cores. The whole of CI stays under about 105
-CPU-minutes against the 150 that CI can spend on a 2-core machine. The half-bridge testbench adds 9 CPU-minutes
-for its 93 runs. A rectifier run is one settled run at code 0, 12 to 15 trim evaluations of 30 cycles and one
-settled run at the held codes. The rows do not run on the macro's extraction yet, which is expected to cost about
-1.7 times as much (design review P3).
+The whole of R5 took 124 CPU-minutes (user time of `.ci/run`), which includes the faults check (82 s of wall time),
+notrect_macro.toml (about 0.5 minutes) and the unit tests. That is within the 150 CPU-minutes that CI can spend
+on a 2-core machine, but above the 110 that were meant to leave room for the model's testbenches. A rectifier
+run is one settled run at code 0, 11 to 15 trim evaluations of 30 cycles and one settled run at the held codes.
+
+The rows run on the macro's extraction, which holds one device per finger (364 against 154 in the schematic) and
+cost 2.4 times the schematic's CPU time on the rectifier testbench. `layout/fingers.py` merges each group of
+parallel fingers before simulation (see Layout for the comparison run), which brings a rectifier run back to
+about the schematic's cost per cycle. A rectifier run took 373 to 555 CPU-seconds in R5, with eight runs at once on
+8 cores, against 331 for the nominal run at tt on the schematic in R4. The rectifier testbench's total rose from
+72.9 to 90.7 CPU-minutes, because its settled run at the held codes now takes 120 to 150 cycles to meet the
+settling rule, against 70 in that run of R4. The settling rule and the trim window are unchanged.

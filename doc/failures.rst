@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each failure met while the first circuit was brought up, with its cause and the fix. Figures are from the
-schematic at the corner named, from the runs named in each entry.
+Each failure met while the circuit was brought up and drawn, with its cause and the fix. Figures are from the
+schematic at the corner named, from the runs named in each entry, unless the entry names the macro's extraction.
 
 Comparator bias dead after a slow VREC ramp
 -------------------------------------------
@@ -242,6 +242,30 @@ resistors, with a p-tap row that keeps the n row within 15 um of a substrate tie
 1.35 to 2.17 ns. On the extraction the turn-on delay at slow_cold is then 1.35 to 2.09 ns over 30 samples,
 and the held codes at tt turn on once a cycle. The cell grew from 29.85 to 34.6 um in height, and the macro to
 7495 um2.
+
+With the capacitor alone the flat top of VREC against code still put comparator A at code 10 at tt, which bounced
+(two turn-ons a cycle). The held code is now stepped two codes later (``TRIM_LATER_STEPS``), which holds codes 8 to
+9 there, and in run R5 each switch turns on once a cycle at tt and slow_cold. At fast_hot the held codes still
+turn on two or three times a cycle, because they drift early from 27 C to 70 C (next entries).
+
+Start-up latch released early at slow_cold on the extraction
+------------------------------------------------------------
+
+On the macro's extraction the short start-up testbench failed at slow_cold (``signoff sim signoff/notrect.toml
+startup_hazard --corner slow_cold``): g1 stayed below VREC/2 for 5832 ns from 11.07 us, up to a VREC of 0.870 V,
+against the 0.722 V at which a switch with its gate low passes 10 uA. It passed at tt and fast_hot, and on the
+schematic at every corner.
+
+Cause: at ss, 0 C the start-up node st reached only about 0.45 V while VREC was 0.55 V, so xms8 held ready low
+only weakly, and xms9 (0.42/0.15 um, gate at vss) pulled ready up with VREC from about 0.55 V. ready released the
+hold on out through xms5 while the bias was still dead, and the output fell. The extraction adds about 7 fF of
+wiring from st to vss and nb, against the 9 fF of xms10 that lifts st at power-up.
+
+Fix: xms9 is 1 um long, so that it needs more VREC before it outpulls xms8, and xms10 is 1/3 um, about 27 fF.
+The short start-up testbench then finds no stretch above the hazard VREC at any corner (the longest after the
+bias runs is 290 ns up to 0.529 V at slow_cold), and the full startup testbench gives t90 of 35.6 us at slow_cold
+with the first comparator-driven turn-on at 10.0 us (run R5).
+
 
 Operating current of the finger-by-finger comparator
 ----------------------------------------------------

@@ -187,6 +187,9 @@ instances from 364 to 169.
 | idle, halfbridge, rectifier | the macro's extraction, fingers merged (build/simulated/notrect.spice) |
 | startup, startup_hazard | the macro's extraction, fingers merged, and the extractions of the bridge and body-bias leaves for the DC run that gives the hazard VREC |
 
+In the run folders of R5 the rectifier testbench's cells.spice includes build/simulated/notrect.spice, and its decks
+include no circuits/notrect.spice.
+
 The merging was compared on the rectifier testbench at tt, nominal, on an earlier centring of the same drawn
 comparator (`signoff sim --samples 0 signoff/notrect.toml rectifier --corner tt`, with the cell's netlist set to
 build/extracted/notrect.spice and to build/simulated/notrect.spice):

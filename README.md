@@ -111,8 +111,11 @@ until `make plots` is run on a whole run of this one.
 
 ![comparator threshold against code](doc/thresholds.png)
 
-Outside CI, `make crossings` ran each testbench once at seven crossings of the specification's ranges
-(doc/crossings.rst). Its result is described there, with the commit it ran on.
+Outside CI, `make crossings` ran each testbench once at seven crossings of the specification's ranges, on the
+macro's extraction (doc/crossings.rst, commit 9af96ae, the same circuits as R5). The short start-up testbench passes
+at every crossing. The held code's drift with temperature misses at four: VCE 87.64% with three turn-ons a cycle
+at ss, 70 C, low drive, two turn-ons at ff, 70 C with res/cap high, and 2.67% and 2.43% reverse charge at ff, 0 C,
+high drive. These are listed in `signoff/pending`.
 
 ## Trim coverage
 

@@ -308,9 +308,13 @@ ff fell below the code that ff, 0 C, high drive needs. This is not adopted, and 
 diffusion resistor yet.
 
 One more later step would cover the hot side, but the cold side is then late by the same amount: the crossing
-run (``make crossings`` on commit c5eb09d, ``doc/crossings.rst``) gave 4.37% reverse charge at ff, 0 C with high
-drive (5.04% with res/cap high), while ss, 70 C with low drive gave VCE 87.85% with three turn-ons a cycle. The
-drift must be cut at its cause, and the case stays in ``signoff/pending``.
+run on the schematic (``make crossings`` on commit c5eb09d) gave 4.37% reverse charge at ff, 0 C with high drive
+(5.04% with res/cap high), while ss, 70 C with low drive gave VCE 87.85% with three turn-ons a cycle. The held
+code is now stepped two codes later for the bounce at turn-on (entry above), and on the macro's extraction
+(commit 9af96ae, ``doc/crossings.rst``) the crossings give 2.67% and 2.43% reverse charge at ff, 0 C, high drive,
+VCE 87.64% with three turn-ons at ss, 70 C, low drive, and two turn-ons at ff, 70 C with res/cap high, while
+fast_hot itself turns on two or three times a cycle in run R5. The drift must be cut at its cause, and the case
+stays in ``signoff/pending``.
 
 Switch held low above the hazard VREC during start-up
 -----------------------------------------------------

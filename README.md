@@ -133,7 +133,7 @@ the zero of its current.
 | turn_on_delay | terminal rising through VREC to the gate at half swing, code 0 | at most 2.5 ns, every sample |
 
 A negative turn-on delay means that the gate reaches half swing before the terminal crosses VREC, because code 0
-lies about 46 mV below zero at tt. The brief reverse current that this causes is part of the rectifier rows'
+lies about 46 mV below zero at tt. The short reverse current that this causes is part of the rectifier rows'
 reverse charge.
 
 The rectifier testbench over 30 samples at fast_hot and at ss, 70 C, low drive (`make mismatch`, outside CI) is in

@@ -167,8 +167,9 @@ case stands in ``signoff/pending``.
    * - P3
      - medium-high
      - An extracted macro costs about 1.7 times the schematic's CPU time.
-     - The extraction holds one device per finger (364 against 154 in the schematic) and cost 2.4 times the
-       schematic's CPU time on the rectifier testbench. Parallel fingers are merged before simulation
+     - The extraction holds one device per finger (378 transistors in the macro). On an earlier layout, with 364
+       transistors against 154 in its schematic, it cost 2.4 times the schematic's CPU time on the rectifier
+       testbench. Parallel fingers are merged before simulation
        (``layout/fingers.py``), which brings it to about the schematic's cost. The comparison run and the CPU
        time of every testbench are in the README.
      - README CPU table

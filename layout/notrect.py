@@ -676,7 +676,7 @@ def comparator():
         tooth(sheet, strip, height - 0.25)
     for index in (1, 4, 8):
         lead(sheet, well_track, "nw", cap.bars[0], snap(sum(cap.gates[index]) / 2))
-    link(sheet, 91.2, (well_track, "nw"), (Channel(sheet, {"nw": row_p + 0.5}), "nw"))
+    link(sheet, snap(width - 1.3), (well_track, "nw"), (Channel(sheet, {"nw": nw_y}), "nw"))
 
     # risers between channels
     nb_x = snap(left + 3 * pitch + 2.3)

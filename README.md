@@ -140,7 +140,6 @@ The rectifier testbench over 30 samples at fast_hot and at ss, 70 C, low drive (
 doc/rectifier_mismatch.rst, run on the schematic of commit 15cd17b before the comparator was written finger by
 finger. It shows that the held code drifts early by about two codes from 27 C to 70 C on the
 ss process, so that every sample there turns on more than once a cycle. That case is open (signoff/pending).
-doc/turn_off_prediction.rst sets the half-bridge testbench's turn-off of the held codes beside the rectifier's.
 
 ## Trim
 
@@ -175,14 +174,14 @@ its extraction at every corner. The comparator is written finger by finger as dr
 extraction give the same static thresholds within 0.01 mV. The drawn resistance of the conduction paths is in
 doc/routes.rst and is carried by `notrect_routes`, because the extraction holds capacitance only.
 
-The rows of `signoff/notrect.toml` run on the drawn layout. Each leaf has its layout key, so signoff extracts it
-and the plain-deck testbenches simulate that extraction. The macro's own extraction is written by `make extract`,
+The rows of `signoff/notrect.toml` run on the drawn layout. Each leaf has its layout key, so signoff extracts it,
+and the switch, comparator and bias_start testbenches simulate those extractions. The macro's own extraction is written by `make extract`,
 which every sign-off target runs first, and is given to every testbench that instantiates the macro as the cell
 `notrect` (the `[[cell]]` entry). Before it is simulated, `layout/fingers.py` writes each group of parallel fingers
 (same nets, model, width and length) as one instance with `m` and `mult` set to the finger count. `m` multiplies
 the device and `mult` divides the kit's threshold mismatch by the square root of the count, so the group draws the
 spread of its summed fingers, though not the same sample as the fingers drawn one by one. This cuts the
-instances from 364 to 169.
+transistors from 378 to 179 instances.
 
 | Testbench | Netlist |
 |---|---|
@@ -257,8 +256,9 @@ notrect_macro.toml (about 0.5 minutes) and the unit tests. That is within the 15
 on a 2-core machine, but above the 110 that were meant to leave room for the model's testbenches. A rectifier
 run is one settled run at code 0, 11 to 15 trim evaluations of 30 cycles and one settled run at the held codes.
 
-The rows run on the macro's extraction, which holds one device per finger (364 against 154 in the schematic) and
-cost 2.4 times the schematic's CPU time on the rectifier testbench. `layout/fingers.py` merges each group of
+The rows run on the macro's extraction, which holds one device per finger (378 transistors). On an earlier layout,
+with 364 transistors against 154 in its schematic, it cost 2.4 times the schematic's CPU time on the rectifier
+testbench. `layout/fingers.py` merges each group of
 parallel fingers before simulation (see Layout for the comparison run), which brings a rectifier run back to
 about the schematic's cost per cycle. A rectifier run took 373 to 555 CPU-seconds in R5, with eight runs at once on
 8 cores, against 331 for the nominal run at tt on the schematic in R4. The rectifier testbench's total rose from

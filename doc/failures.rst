@@ -281,7 +281,8 @@ of run R4. For both comparators that is about 60 uW of the 1 mW delivered. Most 
 1 um fingers, about 15 uA at threshold) and in the output stage while the switch conducts.
 
 Fix: not made yet. xmi1 and the output mirror must be narrowed in fingers, and the range centred again on the
-extraction.
+extraction. The candidate of "Held code late at 70 C on the fast process with a trim current from the units
+alone" drew 10.1 + 4.5 uA and reached PCE of 87 to 90%, but was not adopted.
 
 Held codes early at 70 C on the slow process
 --------------------------------------------
@@ -315,6 +316,69 @@ code is now stepped two codes later for the bounce at turn-on (entry above), and
 VCE 87.64% with three turn-ons at ss, 70 C, low drive, and two turn-ons at ff, 70 C with res/cap high, while
 fast_hot itself turns on two or three times a cycle in run R5. The drift must be cut at its cause, and the case
 stays in ``signoff/pending``.
+
+Held code late at 70 C on the fast process with a trim current from the units alone
+-------------------------------------------------------------------------------------
+
+A further attempt on the drift of the held code (previous entry), made on a copy of the comparator and not
+adopted. Static thresholds below come from a sweep of sense against ref with the well held at ref, nominal, at
+the operating VREC, at 0, 27 and 70 C on each process; the other figures from the half-bridge and rectifier
+testbenches on the macro's extraction (``make extract`` on the copy, ``signoff sim ... --samples 0`` or
+``--samples 3``/``30`` as named).
+
+Analysis. With the units, xmd1 and xmf alone drawing from ref (xmn1 removed), xmf carries a fixed share of the
+15 unit currents and xr1 carries (k - k0) units at code k, so its gate shift follows the unit current and no
+mirror of unequal lengths. The remaining static drift is then the unit current's own coefficient times (k - k0),
+about 0.06 codes per code from 27 C to 70 C, plus that of the threshold with no current in xr1. Sweeping the
+output ratios showed that the latter grows with that threshold, about 0.14 mV per mV, as a difference of gate
+voltages at two current densities does, plus about 7 mV when xmd1 (l=1.35) and xmi1 (l=0.35) differ in length.
+With xmd1, xmf and xmi1 all 1/0.35 um fingers that added part fell to about -4 mV, so the pair and the lever
+can cancel at the held codes.
+
+Candidate: xmd1 12 and xmf 6 fingers of 1/0.35 um (k0 = 10), xmn1 removed, xmno 8 fingers (xmi1 trips at a
+quarter of the pull-up current), xmpo 5 fingers of 1.8/0.35 um, xr1 72 um. Static drift of the thresholds in
+codes at tt, at codes 0, 3, 6, 9, 12 and 15 (positive is early):
+
+=========  ===========================================  ===========================================
+Circuit    27 to 70 C                                   27 to 0 C
+=========  ===========================================  ===========================================
+kept       +1.06 +1.26 +1.46 +1.65 +1.82 +1.94          -0.67 -0.80 -0.93 -1.06 -1.19 -1.31
+candidate  -0.72 -0.48 -0.26 -0.06 +0.08 +0.12          +0.39 +0.24 +0.09 -0.05 -0.19 -0.31
+=========  ===========================================  ===========================================
+
+ss gave the same within 0.1 codes and ff within 0.25 codes at codes 0 to 6; at ff, 70 C the steps compress
+from code 9 (-0.86, -1.59 and -2.61 codes at codes 9, 12 and 15). The comparator's operating current fell from
+18.3 + 15.8 uA to 10.1 + 4.5 uA (ref + sense, one comparator and buffer at slow_cold, code 6, with the rectifier's
+terminal waveform, xmpo then in 2 um fingers), and the idle current of the drawn macro to 16.4 uA at fast_hot
+(23.6 uA kept). The copy was drawn (DRC and LVS clean in ``signoff/notrect_macro.toml``). Its idle testbench
+first read 1.2 mA at fast_hot: its operating point had both switches of one diagonal on, carrying VREC over
+1.65 kOhm backwards, which code 0 tolerates because that current times the switch's resistance stays above its
+threshold. A supply ramp in place of the operating point gave 16.4 uA; the kept testbench still starts from an
+operating point.
+
+On the extraction the half-bridge testbench, nominal, shows the drift that the rectifier sees: at fast_hot every
+code turns off about 6 ns later at 70 C than at 27 C (zero-lateness code 8.8 at 27 C, 10.0 at 70 C), and at
+slow_cold codes 0 to 5 turn off 1.6 to 4.3 ns earlier at 0 C. With the held code stepped two codes later the
+rectifier testbench, nominal, turned on once a cycle at every corner with PCE of 89.5, 90.2 and 87.3% at tt,
+slow_cold and fast_hot, but its reverse charge at fast_hot was 2.94%, 14.7 to 20.3 ns late. With one later step:
+
+1. Nominal and three samples: reverse charge 0.63% (tt), 0.22 to 0.34% (slow_cold, a turn-off only 0.1 ns
+   after zero current), 1.35 to 1.98% (fast_hot), one turn-on a cycle everywhere. Over 30 samples at slow_cold
+   the half-bridge testbench's turn-on delay at code 0 reached 2.503 ns (sample 25, against 2.5 ns).
+2. xmpo at 1.6 um fingers to place code 0 one code later: 2.72 ns in that sample.
+3. xmd1 13 and xmf 5 fingers (k0 = 10.8) instead: turn-on delay 1.51 to 2.31 ns, code0_late at least 7.5 ns
+   and end_code_in_time at least 8.1 ns over 30 samples at slow_cold, but reverse charge at fast_hot 1.61 to
+   2.25% over three samples (2.17% nominal), held codes 15 ns late at 70 C.
+
+Cause of what is left: about 4 mV of the 6 mV that the held code moves late at ff, 70 C is static (the
+compression and the lever at the held codes 7 to 8). The rest is taken to be the turn-off delay, which was not
+measured apart; the output stage now carries 21 uA at threshold instead of 80 uA. The trim at 27 C cannot see it, and at slow_cold
+the same held code turns off almost at zero current, so one more or one less later step moves the miss from one
+corner to the other.
+
+Not adopted: the specification's reverse charge fails at fast_hot, which the kept circuit meets. The next step is
+an output stage that keeps its turn-off delay over temperature at the lower current (the pull-up and the
+pull-down mirror scaled together, which keeps the threshold), then the lever placed again at the held codes.
 
 Switch held low above the hazard VREC during start-up
 -----------------------------------------------------

@@ -137,9 +137,11 @@ lies about 46 mV below zero at tt. The short reverse current that this causes is
 reverse charge.
 
 The rectifier testbench over 30 samples at fast_hot and at ss, 70 C, low drive (`make mismatch`, outside CI) is in
-doc/rectifier_mismatch.rst, run on the schematic of commit 15cd17b before the comparator was written finger by
-finger. It shows that the held code drifts early by about two codes from 27 C to 70 C on the
-ss process, so that every sample there turns on more than once a cycle. That case is open (signoff/pending).
+doc/rectifier_mismatch.rst, run on the macro's extraction at commit 4ac9f63 (the circuits of R5), 68 minutes on 8
+cores. The held code drifts early from 27 C to 70 C: at fast_hot 25 of 30 samples turn on more than once a cycle and
+3 miss 90% VCE (87.5% worst), and at ss, 70 C, low drive every sample turns on more than once and 27 miss 90% VCE
+(80.8% worst). Reverse charge stays at or below 0.52%. The three fixed-seed samples of CI meet VCE. That case is
+open (signoff/pending); doc/failures.rst records the attempts on it.
 
 ## Trim
 

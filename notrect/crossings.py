@@ -150,8 +150,13 @@ def read(run, text, folder):
         run.failure = f"signoff read {', '.join(unread)}, which is missing from {', '.join(log.name for log in logs)}"
         run.figures = {}
         return
-    view = next((line for line in lines if line.startswith("Not a sign-off.")), "")
-    run.netlist = "schematic" if "Schematic of" in view else "configured netlist" if "Configured" in view else "extraction"
+    run.netlist = netlist_named(text) or "extraction"
+
+
+def netlist_named(output):
+    """The netlist that signoff sim's closing line says it simulated, or None if it names none."""
+    view = next((line for line in output.splitlines() if line.startswith("Not a sign-off.")), "")
+    return "schematic" if "Schematic of" in view else "configured netlist" if "Configured" in view else None
 
 
 def unit(name, row=None):

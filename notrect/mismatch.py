@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from notrect.crossings import CONFIG, FIGURE, ROOT, git, rows, rst_table
+from notrect.crossings import CONFIG, FIGURE, ROOT, git, netlist_named, rows, rst_table
 
 BENCH = "rectifier"
 CORNERS = ("fast_hot", "ss_hot_low")
@@ -44,12 +44,11 @@ def samples_of(folder, corner):
 
 def netlist_of(folder):
     """The netlist that signoff sim says the run simulated."""
-    view = (folder / "sim.log").read_text(errors="replace")
-    if "Schematic of" in view:
-        return "the schematic"
-    if "Configured" in view:
-        return "the netlists that signoff/notrect.toml configures (the macro's own extraction)"
-    raise SystemExit(f"no netlist named in {folder / 'sim.log'}")
+    named = netlist_named((folder / "sim.log").read_text(errors="replace"))
+    if named is None:
+        raise SystemExit(f"no netlist named in {folder / 'sim.log'}")
+    return {"schematic": "the schematic",
+            "configured netlist": "the netlists that signoff/notrect.toml configures (the macro's own extraction)"}[named]
 
 
 def judged(row, value):

@@ -30,8 +30,9 @@ BAR_STEP = 0.54  # between stacked bar levels
 # kit values for the resistance table, typical corner:
 # sky130A/libs.tech/magic/sky130A.tech (extract style ngspice, "resist" in mOhm/sq, "contact" in mOhm per cut)
 # and sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef (RPERSQ, via RESISTANCE)
-SHEET = {"li": 12.8, "met1": 0.125, "met2": 0.125, "met3": 0.047}
-CONTACT = {"ndiff": 185.0, "pdiff": 585.0, "mcon": 9.3, "via": 4.5, "via2": 3.41}
+SHEET = {"li": 12.8, "met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047}
+CONTACT = {"ndiff": 185.0, "pdiff": 585.0, "mcon": 9.3, "via": 4.5, "via2": 3.41, "via3": 3.41}
+CONTACTS = os.path.join(ROOT, "build", "contacts.txt")
 
 
 def snap(value):
@@ -788,7 +789,7 @@ def bridge():
     sheet.label("met2", "nw1", 0.1, half.well_y)
     sheet.label("met2", "nw2", width - 0.1, half.well_y)
     write(sheet)
-    return SimpleNamespace(sheet=sheet, half=half, mn=mn2, width=width)
+    return SimpleNamespace(sheet=sheet, half=half, mn1=mn1, mn2=mn2, width=width)
 
 
 def macro(comparator, buffer, bodybias, bridge):
@@ -873,10 +874,12 @@ def macro(comparator, buffer, bodybias, bridge):
     # conduction pins on the bottom edge: ac1, vrec and ac2 in met4 over the bridge, vss on its plate
     straps = {"ac1": (start + 0.5, start + 7.0, plate.ac), "vrec": (start + 8.0, start + 15.0, plate.vrec),
               "ac2": (width - start - 7.0, width - start - 0.5, plate.ac)}
+    pins = {}
     for name, (x0, x1, source) in straps.items():
-        via_stack(sheet, snap(x0), source[1], snap(x1), source[3], bottom="met3", top="met4")
+        vias = via_stack(sheet, snap(x0), source[1], snap(x1), source[3], bottom="met3", top="met4")
         sheet.box("met4", snap(x0), 0, snap(x1), source[3])
         sheet.label("met4", name, snap((x0 + x1) / 2), 0.4)
+        pins[name] = pin_strap(snap(x1) - snap(x0), source, vias)
     sheet.label("met3", "vss", snap(start + 3.0), 0.8)
     for side, x in (("a", 0.2), ("b", width - 0.2)):
         for bit in range(4):
@@ -884,7 +887,13 @@ def macro(comparator, buffer, bodybias, bridge):
             sheet.box("met2", x - 0.2, y - 0.15, x + 0.2, y + 0.15)
             sheet.label("met2", f"t{side}{bit}", x, y)
     write(sheet)
-    return sheet
+    return SimpleNamespace(sheet=sheet, pins=pins)
+
+
+def pin_strap(width, plate, vias):
+    """met4 from the pin on the bottom edge up to the plate, and the via3 cuts onto the plate"""
+    height = plate[3] - plate[1]
+    return SHEET["met4"] * (plate[1] + height / 3) / width + CONTACT["via3"] / vias["via3"]
 
 
 def terminal(device, strips, plate, reach, vias):
@@ -911,31 +920,47 @@ def terminal(device, strips, plate, reach, vias):
     }
 
 
-def path_table(bridge):
-    half, mn, width = bridge.half, bridge.mn, bridge.width
+def path_table(bridge, pins, target=CONTACTS):
+    half, mn1, mn2, width = bridge.half, bridge.mn1, bridge.mn2, bridge.width
     mp = half.switch
-    paths = [
-        ("ac1 - MP1 - vrec", [
-            ("ac1", terminal(mp, mp.strips[1::2], half.ac, mp.x0, half.vias["ac"])),
-            ("vrec", terminal(mp, mp.strips[0::2], half.vrec, mp.x0, half.vias["vrec"]))]),
-        ("vss - MN2 - ac2", [
-            ("vss", terminal(mn, mn.strips[0::2], half.vss, width - mn.x1, half.vias["vss"])),
-            ("ac2", terminal(mn, mn.strips[1::2], half.ac, width - mn.x1, half.vias["ac"]))]),
-    ]
     columns = ["plate", "vias", "teeth", "mcon", "li", "licon"]
-    print("conduction paths, Ohm at tt (mirrored paths are equal)")
-    print(f"{'path':<18}{'pin':<6}" + "".join(f"{name:>8}" for name in columns) + f"{'wiring':>8}{'total':>8}")
-    for name, sides in paths:
-        totals = dict.fromkeys(columns, 0.0)
-        for pin, parts in sides:
-            wiring = sum(parts[key] for key in columns if key != "licon")
-            print(f"{name:<18}{pin:<6}" + "".join(f"{parts[key]:8.3f}" for key in columns)
-                  + f"{wiring:8.3f}{wiring + parts['licon']:8.3f}")
-            for key in columns:
-                totals[key] += parts[key]
-        wiring = sum(totals[key] for key in columns if key != "licon")
-        print(f"{name:<18}{'both':<6}" + "".join(f"{totals[key]:8.3f}" for key in columns)
-              + f"{wiring:8.3f}{wiring + totals['licon']:8.3f}")
+
+    # every plate is tapped at its end on the bridge edge, so the whole run from there to a channel is the device's
+    mp_drain = terminal(mp, mp.strips[1::2], half.ac, mp.x0, half.vias["ac"])
+    mp_source = terminal(mp, mp.strips[0::2], half.vrec, mp.x0, half.vias["vrec"])
+    mn1_drain = terminal(mn1, mn1.strips[1::2], half.ac, mn1.x0, half.vias["ac"])
+    mn1_source = terminal(mn1, mn1.strips[0::2], half.vss, mn1.x0, half.vias["vss"])
+    mn2_drain = terminal(mn2, mn2.strips[1::2], half.ac, width - mn2.x1, half.vias["ac"])
+    mn2_source = terminal(mn2, mn2.strips[0::2], half.vss, width - mn2.x1, half.vias["vss"])
+    devices = [
+        ("mp1", "sky130_fd_pr__pfet_01v8", "g1", ("ac1", mp_drain), ("vrec", mp_source)),
+        ("mp2", "sky130_fd_pr__pfet_01v8", "g2", ("ac2", mp_drain), ("vrec", mp_source)),
+        ("mn1", "sky130_fd_pr__nfet_01v8", "ac2", ("ac1", mn1_drain), ("vss", mn1_source)),
+        ("mn2", "sky130_fd_pr__nfet_01v8", "ac1", ("ac2", mn2_drain), ("vss", mn2_source)),
+    ]
+
+    print("contact and strip resistance from the plate's end to the channel, Ohm at tt")
+    print(f"{'device':<8}{'net':<6}" + "".join(f"{name:>8}" for name in columns) + f"{'total':>8}")
+    lines = ["# contact and strip resistance of each power device, Ohm at tt, from layout/notrect.py",
+             "# device model gate drain source drain_ohm source_ohm"]
+    for name, model, gate, drain, source in devices:
+        for net, parts in (drain, source):
+            print(f"{name:<8}{net:<6}" + "".join(f"{parts[key]:8.3f}" for key in columns)
+                  + f"{sum(parts.values()):8.3f}")
+        lines.append(f"{name} {model} {gate} {drain[0]} {source[0]} "
+                     f"{sum(drain[1].values()):.4f} {sum(source[1].values()):.4f}")
+
+    # the vss pin is the plate itself
+    print("pin straps, Ohm at tt: " + ", ".join(f"{name} {value:.3f}" for name, value in pins.items()) + ", vss 0")
+    for path, contacts, straps in (("ac1 - MP1 - vrec", (mp_drain, mp_source), pins["ac1"] + pins["vrec"]),
+                                   ("vss - MN2 - ac2", (mn2_source, mn2_drain), pins["ac2"])):
+        inside = sum(sum(parts.values()) for parts in contacts)
+        print(f"{path}: contacts {inside:.3f}, pin straps {straps:.3f}, total {inside + straps:.3f}")
+
+    os.makedirs(os.path.dirname(target), exist_ok=True)
+    with open(target, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    print(f"contacts: {target}")
 
 
 if __name__ == "__main__":
@@ -943,5 +968,5 @@ if __name__ == "__main__":
     driver = buffer()
     sensor = comparator()
     power = bridge()
-    path_table(power)
-    macro(sensor, driver, selector, power)
+    chip = macro(sensor, driver, selector, power)
+    path_table(power, chip.pins)

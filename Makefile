@@ -16,10 +16,11 @@ test:
 layout:
 	$(PYTHON) layout/notrect.py
 
-# the macro's extraction, and the copy that the benches simulate with each group of parallel fingers merged
+# the macro's extraction, and the copy that the benches simulate with each group of parallel fingers merged and
+# the bridge's contact resistance (build/contacts.txt from make layout) placed, with its subcircuits for the switch
 extract: layout
 	signoff extract signoff/notrect_macro.toml notrect
-	$(PYTHON) layout/fingers.py build/extracted/notrect.spice build/simulated/notrect.spice
+	$(PYTHON) layout/fingers.py build/extracted/notrect.spice build/contacts.txt build/simulated/notrect.spice
 
 signoff: extract
 	@set -e; for config in $(filter-out $(LOCKED),$(CONFIGS)); do \

@@ -52,3 +52,99 @@ def test_a_finger_without_its_sizes_is_refused():
     except KeyError:
         return
     raise AssertionError("a finger without ad was merged")
+
+
+def contacted():
+    rows = fingers.contacts((CASES / "fingers_contacts.txt").read_text())
+    return fingers.merged((CASES / "fingers_bridge.spice").read_text(), rows)
+
+
+def resistors(text):
+    result = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("rc_"):
+            assert words[3] == fingers.RESISTOR
+            params = dict(word.split("=") for word in words[4:])
+            ohm = float(params["l"]) / float(params["w"]) * fingers.RESISTOR_SHEET
+            result[(words[1], words[2])] = ohm
+    return result
+
+
+def test_contacts_sit_between_channel_and_plates():
+    text = contacted()
+    merged = devices(text)
+    assert merged[("mp1_ac1", "g1", "mp1_vrec")][0]["m"] == "3"
+    assert ("vss", "ac2", "ac1") not in merged and ("ac1", "ac2", "vss") not in merged
+    nmos = [key for key in merged if key[1] == "ac2"]
+    assert nmos == [("mn1_vss", "ac2", "mn1_ac1")]
+    values = resistors(text)
+    assert set(values) == {("ac1", "mp1_ac1"), ("vrec", "mp1_vrec"), ("ac1", "mn1_ac1"), ("vss", "mn1_vss")}
+    expected = {("ac1", "mp1_ac1"): 4.5, ("vrec", "mp1_vrec"): 4.2, ("ac1", "mn1_ac1"): 2.75, ("vss", "mn1_vss"): 1.2}
+    for pair, ohm in expected.items():
+        assert abs(values[pair] - ohm) < 1e-3 * ohm
+
+
+def test_taps_and_wiring_stay_on_the_plates():
+    text = contacted()
+    merged = devices(text)
+    assert ("sense", "g1", "ac1") in merged
+    assert ("nw1", "vrec", "ac1") in merged
+    assert "C0 ac1 vss 2.5f" in text and "C1 vrec vss 3.1f" in text
+    assert text.splitlines()[1] == ".subckt bridge ac1 ac2 vrec vss g1 nw1"
+    assert text.splitlines()[-1] == ".ends bridge"
+
+
+def test_subcircuits_carry_the_same_values():
+    rows = fingers.contacts((CASES / "fingers_contacts.txt").read_text())
+    text = fingers.subcircuits(rows)
+    assert ".subckt notrect_contacts_mp1 ac1 vrec mp1_ac1 mp1_vrec" in text
+    assert ".subckt notrect_contacts_mn1 ac1 vss mn1_ac1 mn1_vss" in text
+    assert resistors(text) == resistors(contacted())
+
+
+def refused(text, rows_text=None):
+    try:
+        rows = fingers.contacts(rows_text if rows_text is not None else text)
+        if rows_text is not None:
+            fingers.merged(text, rows)
+    except fingers.ContactError:
+        return True
+    return False
+
+
+def test_a_garbled_contact_file_is_refused():
+    for name in ("text_in_number", "missing_field", "header_only"):
+        assert refused((CASES / f"fingers_contacts_{name}.txt").read_text()), name
+    assert refused("mp1 sky130_fd_pr__pfet_01v8 g1 ac1 vrec 4.5 -4.2\n")
+    assert refused("mp1 sky130_fd_pr__pfet_01v8 g1 ac1 vrec 4.5 nan\n")
+    assert refused("mp1 sky130_fd_pr__pfet_01v8 g1 ac1 ac1 4.5 4.2\n")
+    assert refused("mp1 sky130_fd_pr__pfet_01v8 g1 ac1 vrec 4.5 4.2\nmp1 sky130_fd_pr__pfet_01v8 g1 ac1 vrec 4.5 4.2\n")
+
+
+def test_a_device_that_is_not_drawn_once_is_refused():
+    bridge = (CASES / "fingers_bridge.spice").read_text()
+    assert refused(bridge, (CASES / "fingers_contacts_no_device.txt").read_text())
+    split = bridge.replace("X2 ac1 g1 vrec nw1 sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5",
+                           "X2 ac1 g1 vrec nw1 sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=4")
+    assert split != bridge
+    assert refused(split, (CASES / "fingers_contacts.txt").read_text())
+    taken = bridge.replace("C1 vrec vss", "C1 mp1_vrec vss")
+    assert refused(taken, (CASES / "fingers_contacts.txt").read_text())
+
+
+def test_main_writes_both_netlists_and_fails_without_its_values(tmp_path):
+    target = tmp_path / "simulated" / "notrect.spice"
+    fingers.main(CASES / "fingers_bridge.spice", CASES / "fingers_contacts.txt", target)
+    assert resistors(target.read_text()) == resistors(contacted())
+    assert "notrect_contacts_mn1" in (target.parent / "notrect_contacts.spice").read_text()
+
+    for contact_file, error in ((tmp_path / "absent.txt", FileNotFoundError),
+                                (CASES / "fingers_contacts_text_in_number.txt", fingers.ContactError)):
+        other = tmp_path / "other" / "notrect.spice"
+        try:
+            fingers.main(CASES / "fingers_bridge.spice", contact_file, other)
+        except error:
+            assert not other.exists()
+            continue
+        raise AssertionError(f"{contact_file.name} was accepted")

@@ -1,13 +1,18 @@
 notrect switch on-resistance
 .include ../circuits/notrect_wires.spice
+.include ../build/simulated/notrect_contacts.spice
 
 * pins
 vvss vss_pin 0 0
 vvrec vrec_pin 0 {vdd}
 iforce ac2_pin ac1_pin dc 1m
 
+* routes to the plates, then the contacts of the two switches in the path
+* the leaf has one net for each terminal, so the contacts of MP1 and MN2 stand in for the whole pin
 xroutes ac1_pin ac2_pin vrec_pin vss_pin ac1 ac2 vrec vss notrect_routes
-xbridge ac1 ac2 vrec vss g1 g2 nw1 nw2 notrect_bridge
+xcontacts_p ac1 vrec ac1_ch vrec_ch notrect_contacts_mp1
+xcontacts_n ac2 vss ac2_ch vss_ch notrect_contacts_mn2
+xbridge ac1_ch ac2_ch vrec_ch vss_ch g1 g2 nw1 nw2 notrect_bridge
 xbias1 ac1 vrec nw1 vss notrect_bodybias
 xbias2 ac2 vrec nw2 vss notrect_bodybias
 

@@ -12,12 +12,12 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# GDS of every leaf and the macro
+# GDS of every leaf and the macro, the bridge's contact resistance and its subcircuits for the switch testbench
 layout:
 	$(PYTHON) layout/notrect.py
 
 # the macro's extraction, and the copy that the benches simulate with each group of parallel fingers merged and
-# the bridge's contact resistance (build/contacts.txt from make layout) placed, with its subcircuits for the switch
+# the bridge's contact resistance from make layout (build/contacts.txt) placed
 extract: layout
 	signoff extract signoff/notrect_macro.toml notrect
 	$(PYTHON) layout/fingers.py build/extracted/notrect.spice build/contacts.txt build/simulated/notrect.spice

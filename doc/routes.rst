@@ -83,7 +83,7 @@ Switch testbench
 ----------------
 
 The switch testbench simulates the extractions of the bridge and body-bias leaves, in which each terminal is one
-net. ``make extract`` also writes ``build/simulated/notrect_contacts.spice`` from the same contact file, with one
+net. ``make layout`` also writes ``build/simulated/notrect_contacts.spice`` from the same contact file, with one
 subcircuit for each device (``notrect_contacts_mp1`` and so on). The testbench places MP1's and MN2's between
 ``notrect_routes`` and the bridge leaf, since those two carry its current, and keeps the body-bias selectors and
 gate ties on the plate side. ``ron_total`` is taken pin to pin, and ``ron_p`` and ``ron_n`` plate to plate, so

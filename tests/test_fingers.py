@@ -133,11 +133,10 @@ def test_a_device_that_is_not_drawn_once_is_refused():
     assert refused(taken, (CASES / "fingers_contacts.txt").read_text())
 
 
-def test_main_writes_both_netlists_and_fails_without_its_values(tmp_path):
+def test_main_fails_without_its_values(tmp_path):
     target = tmp_path / "simulated" / "notrect.spice"
     fingers.main(CASES / "fingers_bridge.spice", CASES / "fingers_contacts.txt", target)
     assert resistors(target.read_text()) == resistors(contacted())
-    assert "notrect_contacts_mn1" in (target.parent / "notrect_contacts.spice").read_text()
 
     for contact_file, error in ((tmp_path / "absent.txt", FileNotFoundError),
                                 (CASES / "fingers_contacts_text_in_number.txt", fingers.ContactError)):

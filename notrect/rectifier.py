@@ -19,10 +19,9 @@ TRIM_TEMP = 27.0
 TRIM_VPK = 4.2
 TRIM_CYCLES = 30
 TRIM_WINDOW = 20
-# the best reading sits on a flat top that also holds codes whose switch bounces off and on at the start of
-# conduction, and the legs' shift grows with absolute temperature while the offset it cancels does not, so the
-# held code is stepped two codes later
-TRIM_LATER_STEPS = 2
+# the legs' shift grows with absolute temperature while the offset it cancels does not, so the held code is
+# stepped one code later than the best reading
+TRIM_LATER_STEPS = 1
 
 SETTLE_FIRST = 40
 SETTLE_CHUNK = 10

@@ -129,7 +129,7 @@ the zero of its current.
 | Row | Figure | Limit |
 |---|---|---|
 | code0_late | code 0 turns off after zero current, under both conditions | at least 0 ns, every sample and at 3 sigma |
-| end_code_in_time | code 12 (code 15 less the two later steps, less one code for a flat-top reading) turns off no later than the 2% reverse-charge lateness (about 15.2 ns at every corner, from the drive and VREC) | at least 0 ns of margin, every sample and at 3 sigma |
+| end_code_in_time | code 13 (code 15 less the later step, less one code for a flat-top reading) turns off no later than the 2% reverse-charge lateness (about 15.2 ns at every corner, from the drive and VREC) | at least 0 ns of margin, every sample and at 3 sigma |
 | turn_on_delay | terminal rising through VREC to the gate at half swing, code 0 | at most 2.5 ns, every sample |
 
 A negative turn-on delay means that the gate reaches half swing before the terminal crosses VREC, because code 0
@@ -149,9 +149,9 @@ The rectifier and startup testbenches first run the trim procedure at 27 C and 4
 process and mismatch sample, then hold the codes at the corner. Each evaluation starts from VREC precharged to
 0.39 vpk and reads the mean VREC of cycles 10 to 30. Comparator A is searched with B at code 0, then B with A held,
 at most eight readings each: codes 0, 5, 10 and 15, then single steps from the best reading. Among the codes read
-within 0.3 mV of the best reading the lowest (latest turn-off) is kept, and the held code is then stepped two codes
-later. The steps cover the flat top of VREC against code, which also holds codes whose switch bounces off and on at
-the start of conduction, and part of the legs' drift with temperature. The untrimmed figures use code 0 on both comparators.
+within 0.3 mV of the best reading the lowest (latest turn-off) is kept, and the held code is then stepped one code
+later to cover part of the legs' drift with temperature. The comparator's blanking time removes the bounce at turn-on
+that a second step used to cover. The untrimmed figures use code 0 on both comparators.
 
 ## Layout
 

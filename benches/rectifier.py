@@ -3,7 +3,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from notrect.rectifier import Bench
+from notrect.halfbridge import lateness_limit
+from notrect.rectifier import FREQUENCY, Bench
 from notrect.spice import Corner, command
 
 
@@ -19,6 +20,11 @@ def report(figures):
     print(f"turn_off_late_max_ns = {figures.turn_off_ns[1]:.3f}")
     print(f"turn_off_late_a_ns = {figures.turn_off_mean_ns[0]:.3f}")
     print(f"turn_off_late_b_ns = {figures.turn_off_mean_ns[1]:.3f}")
+    print(f"gate_high_max_v = {max(figures.gate_high_v):.4f}")
+    print(f"gate_high_a_v = {figures.gate_high_v[0]:.4f}")
+    print(f"gate_high_b_v = {figures.gate_high_v[1]:.4f}")
+    for name, value in figures.supply_ua.items():
+        print(f"{name}_ua = {value:.3f}")
     print(f"cycles = {figures.cycles}")
 
 
@@ -26,23 +32,30 @@ def main():
     corner = Corner()
     bench = Bench(corner)
 
-    # untrimmed, both codes at 0
-    untrimmed = bench.settled(0, 0)
+    # untrimmed, both codes at 0, judged on the nominal part alone
+    untrimmed = bench.settled(0, 0) if not corner.seed else None
 
     # trim at 27 C and nominal drive, then hold the codes at the corner
     result = bench.trim()
     for code_a, code_b, vrec in result.evaluations:
         print(f"trim evaluation {code_a:2d} {code_b:2d}: {vrec * 1e3:.3f} mV")
-    trimmed = bench.settled(result.code_a, result.code_b)
+    trimmed = bench.settled(result.code_a, result.code_b, supply=True)
 
     print(f"code_a = {result.code_a}")
     print(f"code_b = {result.code_b}")
     print(f"trim_evaluations = {len(result.evaluations)}")
     report(trimmed)
-    print(f"reverse_untrimmed_pct = {untrimmed.reverse_pct:.4f}")
-    print(f"pce_untrimmed_pct = {untrimmed.pce_pct:.3f}")
-    print(f"vce_untrimmed_pct = {untrimmed.vce_pct:.3f}")
-    print(f"turn_ons_untrimmed_max = {untrimmed.turn_ons[1]}")
+
+    # held turn-off against the 2% reverse-charge lateness at the corner's drive and the settled VREC
+    limit = lateness_limit(corner.vpk, trimmed.vrec_v, FREQUENCY) * 1e9
+    print(f"lateness_2pct_ns = {limit:.4f}")
+    print(f"held_in_time_ns = {limit - trimmed.turn_off_ns[1]:.4f}")
+
+    if untrimmed is not None:
+        print(f"reverse_untrimmed_pct = {untrimmed.reverse_pct:.4f}")
+        print(f"pce_untrimmed_pct = {untrimmed.pce_pct:.3f}")
+        print(f"vce_untrimmed_pct = {untrimmed.vce_pct:.3f}")
+        print(f"turn_ons_untrimmed_max = {untrimmed.turn_ons[1]}")
 
 
 if __name__ == "__main__":

@@ -347,3 +347,54 @@ def worst_gate_low(time, gates, vrec, min_length):
     if not stretches:
         return None
     return max(stretches, key=lambda stretch: (stretch.vrec, stretch.length))
+
+
+@dataclass(frozen=True)
+class Conduction:
+    zero: float
+    turn_on: float
+    turn_off: float
+    gate_high: float
+
+    @property
+    def lateness(self):
+        return self.turn_off - self.zero
+
+
+def conductions(time, v_gate, vrec, i_switch, span, t_start, t_end):
+    """Each conduction whose current ends in the window: its first turn-on, last turn-off and highest gate.
+
+    The turn-offs within span of a zero of the current belong to that conduction, so a bounce early in
+    the conduction does not stand for its turn-off. A zero whose span starts before the record, or whose
+    span the record cuts while the gate is still low, is skipped, and a zero with no turn-off is a cycle
+    without a switch-driven conduction.
+    """
+    time, (v_gate, vrec, i_switch) = _series(time, v_gate, vrec, i_switch)
+    t_start, t_end = _check_window(time, t_start, t_end)
+    if not span > 0:
+        raise MeasureError(f"bad span {span!r} s")
+    zeros = _conduction_ends(time, i_switch)
+    if zeros.size == 0:
+        raise MeasureError("switch current never falls through zero")
+    ons = np.array(turn_ons(time, v_gate, vrec, time[0], time[-1]))
+    offs = np.array(turn_offs(time, v_gate, vrec, time[0], time[-1]))
+
+    result = []
+    for zero in zeros:
+        if not t_start <= zero <= t_end or zero - span < time[0]:
+            continue
+        if zero + span > time[-1] and v_gate[-1] < 0.5 * vrec[-1]:
+            continue
+        mine = offs[(offs > zero - span) & (offs <= zero + span)]
+        if mine.size == 0:
+            continue
+        last_off = float(mine[-1])
+        earlier = ons[(ons > zero - span) & (ons < last_off)]
+        if earlier.size == 0:
+            raise MeasureError(f"turn-off at {last_off:.6g} s with no turn-on within {span:.3g} s of its zero")
+        first_on = float(earlier[0])
+        _, clipped_gate = _clip(time, v_gate, first_on, last_off)
+        result.append(Conduction(float(zero), first_on, last_off, float(np.max(clipped_gate))))
+    if not result:
+        raise MeasureError(f"no switch-driven conduction ends between {t_start:.6g} and {t_end:.6g} s")
+    return result

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from notrect import measure, spice, trim
+from notrect import halfbridge, measure, spice, trim
 from notrect.measure import MeasureError
 from notrect.spice import ROOT, SimulationError
 
@@ -13,7 +13,8 @@ PERIOD = 1 / FREQUENCY
 SOURCE_OHM = 1.65e3
 LOAD_OHM = 2.4e3
 STORE_F = 10e-9
-PRECHARGE_RATIO = 0.39
+# close to the settled VREC at every corner (0.37 to 0.38 vpk), so the settled runs need fewer cycles
+PRECHARGE_RATIO = 0.375
 
 TRIM_TEMP = 27.0
 TRIM_VPK = 4.2
@@ -45,6 +46,14 @@ MAX_STEP = "1n"
 
 WAVES = ["v(ac1)", "v(ac2)", "v(vrec)", "i(vimeas)", "v(xdut.g1)", "v(xdut.g2)"]
 
+# comparator and buffer supply of each half in the macro's flat extraction
+HALF_NETS = {
+    "a": {"prefixes": ("xcompa_",), "nets": ("outa",), "gates": ("outa", "xbufa_mid")},
+    "b": {"prefixes": ("xcompb_",), "nets": ("outb",), "gates": ("outb", "xbufb_mid")},
+}
+SUPPLY_NETS = {"a": {"ref": "vrec", "sense": "ac1"}, "b": {"ref": "vrec", "sense": "ac2"}}
+SUPPLY_WAVES = [f"i_comp_{half}_{supply}" for half in "ab" for supply in ("ref", "sense")]
+
 
 def bits(code):
     if not 0 <= code <= 15:
@@ -65,6 +74,87 @@ def defines(netlist, cell, depth=4):
         if defines(path, cell, depth - 1):
             return True
     return False
+
+
+def subcircuit(netlist, cell, depth=4):
+    """Element lines of the cell's .subckt in the netlist or a file it includes, continuations joined."""
+    text = Path(netlist).read_text(errors="replace")
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    body = None
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if body is None and keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            body = []
+        elif body is not None and keyword == ".ends":
+            return body
+        elif body is not None and not keyword.startswith("*"):
+            body.append(line)
+    if body is not None:
+        raise SimulationError(f"{netlist}: .subckt {cell} has no .ends")
+    if depth > 0:
+        for included in re.findall(r"^\s*\.include\s+\"?([^\"\s]+)\"?", text, re.IGNORECASE | re.MULTILINE):
+            found = subcircuit(Path(netlist).parent / included, cell, depth - 1)
+            if found is not None:
+                return found
+    return None
+
+
+def supply_devices(lines, half):
+    """Transistors of one half's comparator and buffer whose drain or source is VREC or the half's terminal.
+
+    Each is (instance, model, drain, source), the supply nets named by their role (ref, sense) or None.
+    The netlist must be flat, as the macro's extraction is, since the halves are told apart by net names.
+    """
+    nets = HALF_NETS[half]
+    roles = {net: role for role, net in SUPPLY_NETS[half].items()}
+    devices = []
+    for line in lines:
+        words = line.split()
+        if len(words) < 6 or words[0][:1].lower() != "x" or "fet" not in words[5]:
+            continue
+        drain, gate, source, bulk = (word.lower() for word in words[1:5])
+        terminals = (drain, gate, source, bulk)
+        ours = (any(net.startswith(nets["prefixes"]) or net in nets["nets"] for net in terminals)
+                or gate in nets["gates"])
+        if ours and (drain in roles or source in roles):
+            devices.append((words[0].lower(), words[5].lower(), roles.get(drain), roles.get(source)))
+    if not devices:
+        raise SimulationError(f"no device of half {half}'s comparator on its supply (is the macro flat?)")
+    return devices
+
+
+def supply_control(devices_by_half, instance="xdut"):
+    """Saved vectors and the let lines that sum each half's supply current, positive when drawn.
+
+    The kit's transistor is a subcircuit around one device m..., and m= on the instance scales its id.
+    ngspice gives id and vds in the device's own sense, so the current into a p-channel drain is
+    -id sign(vds), into an n-channel drain +id sign(vds), and into the source the negative of that.
+    """
+    saved = []
+    lets = []
+    for half, devices in devices_by_half.items():
+        for role in SUPPLY_NETS[half]:
+            name = f"i_comp_{half}_{role}"
+            lets.append(f"let {name} = 0 * time")
+            for device, model, drain, source in devices:
+                vector = f"@m.{instance}.{device}.m{model}"
+                into_drain = f"{vector}[id] * {vector}[vds] / (abs({vector}[vds]) + 1e-12)"
+                sign = -1 if "pfet" in model else 1
+                if drain == role:
+                    lets.append(f"let {name} = {name} {'+' if sign > 0 else '-'} {into_drain}")
+                if source == role:
+                    lets.append(f"let {name} = {name} {'-' if sign > 0 else '+'} {into_drain}")
+        for device, model, _, _ in devices:
+            saved += [f"@m.{instance}.{device}.m{model}[id]", f"@m.{instance}.{device}.m{model}[vds]"]
+    return saved, lets
 
 
 def circuit(corner, code_a, code_b, vpk, temp=None, precharge=None, pins=None):
@@ -128,6 +218,8 @@ class Figures:
     turn_ons: tuple
     turn_off_ns: tuple
     turn_off_mean_ns: tuple
+    gate_high_v: tuple
+    supply_ua: dict
 
 
 class Bench:
@@ -139,13 +231,20 @@ class Bench:
         self.runs += 1
         return f"{self.runs:02d}_{kind}"
 
-    def settled(self, code_a, code_b, vpk=None, temp=None):
+    def settled(self, code_a, code_b, vpk=None, temp=None, supply=False):
         """Precharged run at held codes, extended in chunks until VREC settles."""
         vpk = self.corner.vpk if vpk is None else vpk
         name = self._name(f"settle_{code_a}_{code_b}")
         waves = f"{name}.dat"
+        saved, lets, columns = [], [], list(WAVES)
+        if supply:
+            lines = subcircuit(self.corner.netlist, "notrect")
+            if lines is None:
+                raise SimulationError(f"{self.corner.netlist}: no .subckt notrect")
+            saved, lets = supply_control({half: supply_devices(lines, half) for half in "ab"})
+            columns += SUPPLY_WAVES
         body = [
-            "save " + " ".join(WAVES),
+            "save " + " ".join(WAVES + saved),
             f"let cycles = {SETTLE_FIRST}",
             f"stop when time > {SETTLE_FIRST * PERIOD:.6e}",
             f"tran {STEP} {SETTLE_LIMIT * PERIOD:.6e} 0 {MAX_STEP} ",
@@ -164,14 +263,15 @@ class Bench:
             "  stop when time > $&t_stop",
             "  resume",
             "end",
-            f"wrdata {waves} " + " ".join(WAVES),
+            *lets,
+            f"wrdata {waves} " + " ".join(columns),
         ]
         deck = circuit(self.corner, code_a, code_b, vpk, temp, PRECHARGE_RATIO * vpk) + control(body)
         spice.run("\n".join(deck), self.corner.folder, name)
-        data = measure.read_wrdata(self.corner.folder / waves, WAVES)
-        return self._figures(data, code_a, code_b)
+        data = measure.read_wrdata(self.corner.folder / waves, columns)
+        return self._figures(data, code_a, code_b, supply)
 
-    def _figures(self, data, code_a, code_b):
+    def _figures(self, data, code_a, code_b, supply=False):
         time = data["time"]
         vrec = data["v(vrec)"]
         v_ac = data["v(ac1)"] - data["v(ac2)"]
@@ -189,11 +289,19 @@ class Bench:
         turn_ons = []
         lateness = []
         means = []
+        gate_high = []
         for gate, current in (("v(xdut.g1)", i_ac), ("v(xdut.g2)", -i_ac)):
             turn_ons += measure.turn_ons_per_cycle(time, data[gate], vrec, PERIOD, start, end)
-            late = measure.turn_off_vs_zero_current(time, data[gate], vrec, current, start, end)
+            found = measure.conductions(time, data[gate], vrec, current, PERIOD / 2, start, end)
+            late = [conduction.lateness for conduction in found]
             lateness += late
             means.append(float(np.mean(late)) * 1e9)
+            gate_high.append(max(conduction.gate_high for conduction in found))
+
+        supply_ua = {}
+        if supply:
+            for column in SUPPLY_WAVES:
+                supply_ua[column] = measure.mean(time, data[column], start, end) * 1e6
         return Figures(
             code_a=code_a,
             code_b=code_b,
@@ -206,6 +314,8 @@ class Bench:
             turn_ons=(min(turn_ons), max(turn_ons)),
             turn_off_ns=(min(lateness) * 1e9, max(lateness) * 1e9),
             turn_off_mean_ns=tuple(means),
+            gate_high_v=tuple(gate_high),
+            supply_ua=supply_ua,
         )
 
     def read_vrec(self, code_a, code_b):

@@ -436,3 +436,70 @@ def test_read_wrdata_of_a_dc_sweep(tmp_path):
     assert measure.t_cross(data["v-sweep"], data["i(vac1)"], 10e-6) == pytest.approx(0.5 + 0.5 * 8e-6 / (3e-3 - 2e-6))
     with pytest.raises(MeasureError, match="time"):
         measure.read_wrdata(path, ["i(vac1)"])
+
+
+# conductions: first turn-on, last turn-off and highest gate of each
+
+def conduction_case(pulses, zeros, cycles, bump=None):
+    time_gate, v_gate = gate_waveform(pulses, cycles)
+    time = np.union1d(time_gate, np.linspace(0, cycles * PERIOD, 20001 * cycles))
+    v_gate = np.interp(time, time_gate, v_gate)
+    if bump is not None:
+        centre, height = bump
+        v_gate = v_gate + height * np.exp(-(((time - centre) / 2e-9) ** 2))
+    return time, v_gate, np.full_like(time, 1.6), switch_current(time, zeros)
+
+
+def test_conduction_takes_the_last_turn_off_and_the_first_turn_on():
+    zeros = [k * PERIOD + 300e-9 for k in range(4)]
+    pulses = []
+    for zero in zeros:
+        # a bounce 120 ns before the zero, then the real turn-off 4 ns late
+        pulses += [(zero - 150e-9, zero - 120e-9), (zero - 110e-9, zero + 4e-9 - 0.25e-9)]
+    time, v_gate, vrec, current = conduction_case(pulses, zeros, 4)
+    found = measure.conductions(time, v_gate, vrec, current, PERIOD / 2, PERIOD, 4 * PERIOD)
+    assert [item.zero for item in found] == pytest.approx(zeros[1:], abs=20e-12)
+    assert [item.lateness for item in found] == pytest.approx([4e-9] * 3, abs=20e-12)
+    assert [item.turn_on for item in found] == pytest.approx([zero - 149.75e-9 for zero in zeros[1:]], abs=20e-12)
+    assert [item.gate_high for item in found] == pytest.approx([1.6] * 3)
+
+
+def test_conduction_lateness_keeps_its_sign():
+    zeros = [300e-9, PERIOD + 300e-9]
+    pulses = [(150e-9, 300e-9 - 6e-9 - 0.25e-9), (PERIOD + 150e-9, PERIOD + 300e-9 + 2e-9 - 0.25e-9)]
+    time, v_gate, vrec, current = conduction_case(pulses, zeros, 2)
+    found = measure.conductions(time, v_gate, vrec, current, PERIOD / 2, 0.0, 2 * PERIOD)
+    assert [item.lateness for item in found] == pytest.approx([-6e-9, 2e-9], abs=20e-12)
+
+
+def test_conduction_gate_high_is_the_highest_level_while_on():
+    zeros = [300e-9]
+    time, v_gate, vrec, current = conduction_case([(150e-9, 303e-9)], zeros, 1, bump=(200e-9, 1.0))
+    (found,) = measure.conductions(time, v_gate, vrec, current, PERIOD / 2, 0.0, PERIOD)
+    assert found.gate_high == pytest.approx(1.0, abs=1e-3)
+
+    # a bump outside the conduction does not count, so the highest level is the half swing at its edges
+    time, v_gate, vrec, current = conduction_case([(150e-9, 303e-9)], zeros, 1, bump=(100e-9, 0.3))
+    (found,) = measure.conductions(time, v_gate, vrec, current, PERIOD / 2, 0.0, PERIOD)
+    assert found.gate_high == pytest.approx(0.8, abs=1e-3)
+
+
+def test_conduction_skips_a_cycle_without_a_turn_off():
+    zeros = [k * PERIOD + 300e-9 for k in range(3)]
+    pulses = [(zeros[0] - 150e-9, zeros[0] + 1e-9), (zeros[2] - 150e-9, zeros[2] + 3e-9)]
+    time, v_gate, vrec, current = conduction_case(pulses, zeros, 3)
+    found = measure.conductions(time, v_gate, vrec, current, PERIOD / 2, 0.0, 3 * PERIOD)
+    assert [item.zero for item in found] == pytest.approx([zeros[0], zeros[2]], abs=20e-12)
+
+
+def test_conduction_without_any_turn_off_or_with_a_garbled_gate_fails():
+    zeros = [300e-9]
+    time, v_gate, vrec, current = conduction_case([], zeros, 1)
+    with pytest.raises(MeasureError):
+        measure.conductions(time, v_gate, vrec, current, PERIOD / 2, 0.0, PERIOD)
+    time, v_gate, vrec, current = conduction_case([(150e-9, 303e-9)], zeros, 1)
+    v_gate[50] = np.nan
+    with pytest.raises(MeasureError):
+        measure.conductions(time, v_gate, vrec, current, PERIOD / 2, 0.0, PERIOD)
+    with pytest.raises(MeasureError):
+        measure.conductions(time, v_gate[:-1], vrec, current, PERIOD / 2, 0.0, PERIOD)

@@ -15,6 +15,8 @@ LOAD_OHM = 2.4e3
 STORE_F = 10e-9
 # close to the settled VREC at every corner (0.37 to 0.38 vpk), so the settled runs need fewer cycles
 PRECHARGE_RATIO = 0.375
+# the trim keeps its own start, since its reading on the flat top of VREC against code moves with it
+TRIM_PRECHARGE_RATIO = 0.39
 
 TRIM_TEMP = 27.0
 TRIM_VPK = 4.2
@@ -327,7 +329,7 @@ class Bench:
             f"tran {STEP} {TRIM_CYCLES * PERIOD:.6e} 0 {MAX_STEP}",
             f"wrdata {waves} v(vrec)",
         ]
-        deck = circuit(self.corner, code_a, code_b, TRIM_VPK, TRIM_TEMP, PRECHARGE_RATIO * TRIM_VPK)
+        deck = circuit(self.corner, code_a, code_b, TRIM_VPK, TRIM_TEMP, TRIM_PRECHARGE_RATIO * TRIM_VPK)
         spice.run("\n".join(deck + control(body)), self.corner.folder, name)
         data = measure.read_wrdata(self.corner.folder / waves, ["v(vrec)"])
         start, end = measure.window(data["time"], PERIOD, TRIM_WINDOW)

@@ -5,10 +5,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from notrect import halfbridge, measure, spice
 from notrect.rectifier import (
-    FREQUENCY, MAX_STEP, PERIOD, PRECHARGE_RATIO, STEP, TRIM_LATER_STEPS, TRIM_TEMP, TRIM_VPK, circuit, control)
+    FREQUENCY, MAX_STEP, PERIOD, STEP, TRIM_LATER_STEPS, TRIM_TEMP, TRIM_VPK, circuit, control)
 from notrect.spice import Corner, command
 
 WARMUP = 2
+# the operating VREC, held by the precharge over the short run
+OPERATING_RATIO = 0.39
 # the latest code the trim can hold at the early end of the range: code 15 less the later steps, less one
 # code for a best reading on a flat top
 END_CODE = 15 - TRIM_LATER_STEPS - 1
@@ -19,11 +21,18 @@ HALVES = {
     "b": ("v(ac2_m)", "v(xdut.g2)", -1.0),
 }
 
+# start of conduction, in which the gate must stay below VREC less the switch's threshold
+GATE_WINDOW = 10e-9
+# the switch counts as open below 10 uA at 50 mV, about three times the source resistance
+OPEN_CURRENT = 10e-6
+OPEN_DROP = 0.05
+GATE_SWEEP_STEP = 0.002
+
 
 def run(corner, name, codes, temp, vpk):
     """One transient with a new code on both comparators every cycle."""
     cycles = halfbridge.schedule(codes, WARMUP)
-    level = PRECHARGE_RATIO * vpk
+    level = OPERATING_RATIO * vpk
     pins = [f"t{half}{bit}" for half in "ab" for bit in range(4)]
     deck = circuit(corner, 0, 0, vpk, temp, level, pins=pins)
     deck += ["", "* trim codes, one a cycle, changed while the terminal is low"]
@@ -48,10 +57,42 @@ def run(corner, name, codes, temp, vpk):
             start, end = halfbridge.active_window(cycle, PERIOD, half)
             first, last = halfbridge.lateness(data["time"], data[gate], data["v(vrec_m)"], current, start, end)
             delay = halfbridge.turn_on_delay(data["time"], data[terminal], data["v(vrec_m)"], data[gate], start, end)
-            result[half, code] = (first * 1e9, last * 1e9, delay * 1e9)
+            headroom = halfbridge.gate_headroom(data["time"], data[gate], data["v(vrec_m)"], start, end, GATE_WINDOW)
+            result[half, code] = (first * 1e9, last * 1e9, delay * 1e9, headroom)
     start = WARMUP * PERIOD
     vrec = measure.mean(data["time"], data["v(vrec_m)"], start, data["time"][-1])
     return result, halfbridge.lateness_limit(vpk, vrec, FREQUENCY) * 1e9
+
+
+def threshold(corner, name, temp, vpk):
+    """DC run of the bridge at the operating VREC: gate drive at which MP1 passes OPEN_CURRENT."""
+    vrec = OPERATING_RATIO * vpk
+    waves = f"{name}.dat"
+    deck = [
+        f"notrect switch threshold, {corner.label}",
+        f".include {corner.header}",
+        f".temp {temp:g}",
+        f".include {corner.netlist}",
+        "",
+        "* ac1 just above vrec as at the start of conduction, mp2 off",
+        f"vvrec vrec 0 {vrec:.6g}",
+        f"vac1 ac1 0 {vrec + OPEN_DROP:.6g}",
+        "vac2 ac2 0 0",
+        "vg1 g1 0 0",
+        "xbridge ac1 ac2 vrec 0 g1 vrec nw1 nw2 notrect_bridge",
+        "xbias1 ac1 vrec nw1 0 notrect_bodybias",
+        "xbias2 ac2 vrec nw2 0 notrect_bodybias",
+    ]
+    body = [
+        "save i(vvrec)",
+        f"dc vg1 0 {vrec:.6g} {GATE_SWEEP_STEP:g}",
+        f"wrdata {waves} i(vvrec)",
+    ]
+    spice.run("\n".join(deck + control(body)), corner.folder, name)
+    data = measure.read_wrdata(corner.folder / waves, ["i(vvrec)"], scale="v-sweep")
+
+    # the switch's current flows into vrec, so into the positive pin of vvrec
+    return halfbridge.switch_threshold(data["v-sweep"], data["i(vvrec)"], vrec, OPEN_CURRENT)
 
 
 def main():
@@ -64,12 +105,14 @@ def main():
         conditions["trim"] = (TRIM_TEMP, TRIM_VPK)
     results = {label: run(corner, f"halfbridge_{label}", codes, temp, vpk)
                for label, (temp, vpk) in conditions.items()}
+    thresholds = {label: threshold(corner, f"threshold_{label}", temp, vpk)
+                  for label, (temp, vpk) in conditions.items()}
 
     for label, (result, limit) in results.items():
-        print(f"{label}: 2% reverse charge at {limit:.3f} ns late")
-        for (half, code), (first, last, delay) in sorted(result.items()):
+        print(f"{label}: 2% reverse charge at {limit:.3f} ns late, switch threshold {thresholds[label]:.4f} V")
+        for (half, code), (first, last, delay, headroom) in sorted(result.items()):
             print(f"{label} code {code:2d} {half}: turn-off {first:8.3f} to {last:8.3f} ns late, "
-                  f"turn-on delay {delay:6.3f} ns")
+                  f"turn-on delay {delay:6.3f} ns, gate {headroom:6.4f} V below VREC")
     held, _ = results["corner"]
     for code in codes:
         for half in "ab":
@@ -86,6 +129,21 @@ def main():
     print(f"t_on_code0_ns = {max(result[half, 0][2] for result, _ in results.values() for half in 'ab'):.4f}")
     held_delays = [value[2] for result, _ in results.values() for (half, code), value in result.items() if code < 15]
     print(f"t_on_held_ns = {max(held_delays):.4f}")
+
+    # gate at the start of conduction against the switch's threshold
+    for label, value in thresholds.items():
+        print(f"switch_vth_{label}_v = {value:.4f}")
+    margin = min(value[3] - thresholds[label] for label, (result, _) in results.items() for value in result.values())
+    print(f"gate_margin_v = {margin:.4f}")
+
+    # move of the last turn-off from the trim condition to the corner
+    if "trim" in results:
+        last = {label: {key: value[1] for key, value in result.items()} for label, (result, _) in results.items()}
+        moved = halfbridge.moves(last["trim"], last["corner"], SAMPLE_CODES)
+        for (half, code), value in sorted(moved.items()):
+            print(f"move_code{code}_{half}_ns = {value:.4f}")
+        print(f"move_late_ns = {max(moved.values()):.4f}")
+        print(f"move_early_ns = {min(moved.values()):.4f}")
 
 
 if __name__ == "__main__":

@@ -89,3 +89,42 @@ def lateness_limit(vpk, vrec, frequency, fraction=REVERSE_LIMIT):
     excess = (2 * vpk * math.cos(angle) - vrec * (math.pi - 2 * angle)) / omega
     slope = vpk * omega * math.cos(angle)
     return math.sqrt(2.0 * fraction * excess / slope)
+
+
+def gate_headroom(time, v_gate, vrec, t_start, t_end, duration):
+    """Least VREC less gate over the first duration after the window's first turn-on."""
+    time, (v_gate, vrec) = measure._series(time, v_gate, vrec)
+    if not duration > 0:
+        raise MeasureError(f"bad duration {duration!r} s")
+    ons = measure.turn_ons(time, v_gate, vrec, t_start, t_end)
+    if not ons:
+        raise MeasureError(f"no turn-on between {t_start:.6g} and {t_end:.6g} s")
+    if ons[0] + duration > time[-1]:
+        raise MeasureError(f"record ends within {duration:.3g} s of the turn-on at {ons[0]:.6g} s")
+    _, clipped = measure._clip(time, vrec - v_gate, ons[0], ons[0] + duration)
+    return float(np.min(clipped))
+
+
+def switch_threshold(v_gate, current, vrec, level):
+    """Gate drive below VREC at which the switch's current, swept against its gate, falls through level."""
+    v_gate, (current,) = measure._series(v_gate, current)
+    if not level > 0:
+        raise MeasureError(f"bad current level {level!r} A")
+    try:
+        gate = measure.t_cross(v_gate, current, level, rising=False, after=-math.inf)
+    except MeasureError:
+        raise MeasureError(
+            f"the switch's current never falls through {level:.3g} A between gate levels "
+            f"{v_gate[0]:.3g} and {v_gate[-1]:.3g} V") from None
+    return vrec - gate
+
+
+def moves(trim, corner, codes):
+    """Last turn-off at the corner less that at the trim condition, for each (half, code) of codes."""
+    result = {}
+    for half in "ab":
+        for code in codes:
+            if (half, code) not in trim or (half, code) not in corner:
+                raise MeasureError(f"no turn-off of half {half} at code {code} under both conditions")
+            result[half, code] = corner[half, code] - trim[half, code]
+    return result

@@ -145,3 +145,64 @@ def test_lateness_limit_known_value_and_scaling():
 def test_lateness_limit_rejects_impossible_drive(vpk, vrec):
     with pytest.raises(MeasureError):
         halfbridge.lateness_limit(vpk, vrec, FREQUENCY)
+
+
+def test_gate_headroom_takes_the_highest_gate_after_turn_on():
+    time = np.linspace(0, 100e-9, 100001)
+    value = gate(time, [(40e-9, 90e-9)])
+    # a bounce to 1.1 V, 4 ns after the turn-on, and a higher one after the 10 ns window
+    value = value + 1.1 * np.exp(-(((time - 44e-9) / 0.5e-9) ** 2)) + 1.4 * np.exp(-(((time - 60e-9) / 0.5e-9) ** 2))
+    headroom = halfbridge.gate_headroom(time, value, VREC, 0, 100e-9, 10e-9)
+    assert headroom == pytest.approx(VREC - 1.1, abs=2e-3)
+    wide = halfbridge.gate_headroom(time, value, VREC, 0, 100e-9, 25e-9)
+    assert wide == pytest.approx(VREC - 1.4, abs=2e-3)
+
+
+def test_gate_headroom_of_a_clean_turn_on_is_the_half_swing():
+    time = np.linspace(0, 100e-9, 100001)
+    assert halfbridge.gate_headroom(time, gate(time, [(40e-9, 90e-9)]), VREC, 0, 100e-9, 10e-9) == pytest.approx(
+        VREC / 2, abs=1e-3)
+
+
+def test_gate_headroom_fails_without_a_turn_on_or_a_whole_window():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasureError):
+        halfbridge.gate_headroom(time, np.full_like(time, VREC), VREC, 0, 100e-9, 10e-9)
+    with pytest.raises(MeasureError):
+        halfbridge.gate_headroom(time, gate(time, [(95e-9, 99e-9)]), VREC, 0, 100e-9, 10e-9)
+
+
+def test_switch_threshold_from_a_falling_current():
+    # current falls one decade each 80 mV from 1 mA at the gate at vss
+    v_gate = np.arange(0, VREC + 1e-9, 0.002)
+    current = 1e-3 * 10 ** (-v_gate / 0.08)
+    # 10 uA is two decades down, at 0.16 V, so 1.44 V below VREC
+    assert halfbridge.switch_threshold(v_gate, current, VREC, 10e-6) == pytest.approx(VREC - 0.16, abs=1e-3)
+    assert halfbridge.switch_threshold(v_gate, current, VREC, 1e-6) == pytest.approx(VREC - 0.24, abs=1e-3)
+
+
+def test_switch_threshold_fails_when_the_current_never_falls_through():
+    v_gate = np.arange(0, VREC, 0.01)
+    with pytest.raises(MeasureError):
+        halfbridge.switch_threshold(v_gate, np.full_like(v_gate, 1e-3), VREC, 10e-6)
+    current = np.full_like(v_gate, 1e-3)
+    current[5] = np.nan
+    with pytest.raises(MeasureError):
+        halfbridge.switch_threshold(v_gate, current, VREC, 10e-6)
+
+
+def test_moves_are_corner_less_trim_with_their_sign():
+    trim = {("a", 0): 30.0, ("b", 0): 32.0, ("a", 13): 4.0, ("b", 13): 6.0}
+    corner = {("a", 0): 31.5, ("b", 0): 29.0, ("a", 13): 4.5, ("b", 13): 6.0}
+    moved = halfbridge.moves(trim, corner, (0, 13))
+    assert moved == {("a", 0): 1.5, ("b", 0): -3.0, ("a", 13): 0.5, ("b", 13): 0.0}
+    assert max(moved.values()) == 1.5 and min(moved.values()) == -3.0
+
+    # swapped conditions swap the signs and the two extremes
+    back = halfbridge.moves(corner, trim, (0, 13))
+    assert max(back.values()) == 3.0 and min(back.values()) == -1.5
+
+
+def test_moves_fail_on_a_missing_code():
+    with pytest.raises(MeasureError):
+        halfbridge.moves({("a", 0): 1.0, ("b", 0): 1.0}, {("a", 0): 1.0, ("b", 0): 1.0}, (0, 13))

@@ -12,6 +12,9 @@ from notrect.crossings import FIGURE
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow_cold", "fast_hot")
+PREDICTION_CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot", "fast_cold")
+# the half-bridge testbench stands for the rectifier's held turn-off within this bound
+PREDICTION_BOUND_NS = 1.0
 # signoff names a netlist given in the configuration "configured": here the macro's own extraction and, for the
 # leaf testbenches, the leaves' extractions that signoff makes from their layout keys
 VIEWS = {"configured": "extracted"}
@@ -122,8 +125,9 @@ def prediction_table(run):
         "     - Rectifier",
         "     - Difference",
     ]
-    differences = []
-    for corner in CORNERS:
+    outside = []
+    compared = 0
+    for corner in PREDICTION_CORNERS:
         held = figures(run / "spec" / "rectifier" / corner / "command.log")
         bridge = figures(run / "spec" / "halfbridge" / corner / "command.log")
         for half in "ab":
@@ -135,11 +139,16 @@ def prediction_table(run):
                 continue
             lines += [f"   * - {corner}", f"     - {half.upper()}", f"     - {int(code)}", f"     - {predicted:.2f}",
                       f"     - {measured:.2f}", f"     - {predicted - measured:+.2f}"]
-            differences.append(abs(predicted - measured))
-    if differences:
-        lines += ["", f"The half-bridge testbench predicts the rectifier's turn-off within {max(differences):.2f} ns in "
-                  f"{len(differences)} of {2 * len(CORNERS)} cases. It runs at the precharged VREC of 0.39 vpk and "
-                  "steps one code a cycle, while the rectifier settles at its own VREC."]
+            compared += 1
+            if abs(predicted - measured) > PREDICTION_BOUND_NS:
+                outside.append(f"{corner} {half.upper()} ({predicted - measured:+.2f} ns)")
+    cases = 2 * len(PREDICTION_CORNERS)
+    lines += ["", f"The half-bridge testbench is taken to predict the rectifier's turn-off within {PREDICTION_BOUND_NS:g} ns. "
+              f"{compared} of {cases} cases were measured, and {compared - len(outside)} of them lie within that bound."]
+    if outside:
+        lines += [f"Outside it: {', '.join(outside)}."]
+    lines += ["The half-bridge testbench runs at the precharged VREC of 0.39 vpk and steps one code a cycle, while the "
+              "rectifier settles at its own VREC."]
     return "\n".join(lines) + "\n"
 
 

@@ -29,7 +29,7 @@ OPEN_DROP = 0.05
 GATE_SWEEP_STEP = 0.002
 
 
-def run(corner, name, codes, temp, vpk):
+def run(corner, name, codes, temp, vpk, threshold):
     """One transient with a new code on both comparators every cycle."""
     cycles = halfbridge.schedule(codes, WARMUP)
     level = OPERATING_RATIO * vpk
@@ -57,8 +57,9 @@ def run(corner, name, codes, temp, vpk):
             start, end = halfbridge.active_window(cycle, PERIOD, half)
             first, last = halfbridge.lateness(data["time"], data[gate], data["v(vrec_m)"], current, start, end)
             delay = halfbridge.turn_on_delay(data["time"], data[terminal], data["v(vrec_m)"], data[gate], start, end)
-            headroom = halfbridge.gate_headroom(data["time"], data[gate], data["v(vrec_m)"], start, end, GATE_WINDOW)
-            result[half, code] = (first * 1e9, last * 1e9, delay * 1e9, headroom)
+            margin = halfbridge.gate_margin(
+                data["time"], data[gate], data["v(vrec_m)"], threshold, start, end, GATE_WINDOW)
+            result[half, code] = (first * 1e9, last * 1e9, delay * 1e9, margin)
     start = WARMUP * PERIOD
     vrec = measure.mean(data["time"], data["v(vrec_m)"], start, data["time"][-1])
     return result, halfbridge.lateness_limit(vpk, vrec, FREQUENCY) * 1e9
@@ -103,16 +104,16 @@ def main():
     conditions = {"corner": (corner.temp, corner.vpk)}
     if (corner.temp, corner.vpk) != (TRIM_TEMP, TRIM_VPK):
         conditions["trim"] = (TRIM_TEMP, TRIM_VPK)
-    results = {label: run(corner, f"halfbridge_{label}", codes, temp, vpk)
-               for label, (temp, vpk) in conditions.items()}
     thresholds = {label: threshold(corner, f"threshold_{label}", temp, vpk)
                   for label, (temp, vpk) in conditions.items()}
+    results = {label: run(corner, f"halfbridge_{label}", codes, temp, vpk, thresholds[label])
+               for label, (temp, vpk) in conditions.items()}
 
     for label, (result, limit) in results.items():
         print(f"{label}: 2% reverse charge at {limit:.3f} ns late, switch threshold {thresholds[label]:.4f} V")
-        for (half, code), (first, last, delay, headroom) in sorted(result.items()):
+        for (half, code), (first, last, delay, margin) in sorted(result.items()):
             print(f"{label} code {code:2d} {half}: turn-off {first:8.3f} to {last:8.3f} ns late, "
-                  f"turn-on delay {delay:6.3f} ns, gate {headroom:6.4f} V below VREC")
+                  f"turn-on delay {delay:6.3f} ns, gate margin {margin:7.4f} V")
     held, _ = results["corner"]
     for code in codes:
         for half in "ab":
@@ -133,8 +134,7 @@ def main():
     # gate at the start of conduction against the switch's threshold
     for label, value in thresholds.items():
         print(f"switch_vth_{label}_v = {value:.4f}")
-    margin = min(value[3] - thresholds[label] for label, (result, _) in results.items() for value in result.values())
-    print(f"gate_margin_v = {margin:.4f}")
+    print(f"gate_margin_v = {min(value[3] for result, _ in results.values() for value in result.values()):.4f}")
 
     # move of the last turn-off from the trim condition to the corner
     if "trim" in results:

@@ -91,17 +91,30 @@ def lateness_limit(vpk, vrec, frequency, fraction=REVERSE_LIMIT):
     return math.sqrt(2.0 * fraction * excess / slope)
 
 
-def gate_headroom(time, v_gate, vrec, t_start, t_end, duration):
-    """Least VREC less gate over the first duration after the window's first turn-on."""
+def gate_margin(time, v_gate, vrec, threshold, t_start, t_end, duration):
+    """Least margin of the gate below VREC less threshold over the first duration of conduction.
+
+    Conduction starts where the gate first falls through VREC less threshold in the window. The gate's own
+    fall is left out: the margin is taken from the end of that fall, the first sample at which the gate no
+    longer falls, so only a rise back within duration counts. Negative when the gate rises above the level.
+    """
     time, (v_gate, vrec) = measure._series(time, v_gate, vrec)
     if not duration > 0:
         raise MeasureError(f"bad duration {duration!r} s")
-    ons = measure.turn_ons(time, v_gate, vrec, t_start, t_end)
-    if not ons:
-        raise MeasureError(f"no turn-on between {t_start:.6g} and {t_end:.6g} s")
-    if ons[0] + duration > time[-1]:
-        raise MeasureError(f"record ends within {duration:.3g} s of the turn-on at {ons[0]:.6g} s")
-    _, clipped = measure._clip(time, vrec - v_gate, ons[0], ons[0] + duration)
+    margin = vrec - threshold - v_gate
+    starts = [t for t in measure._crossings(time, margin, rising=True) if t_start <= t <= t_end]
+    if not starts:
+        raise MeasureError(f"the gate never falls below VREC less {threshold:.4g} V between {t_start:.6g} and "
+                           f"{t_end:.6g} s")
+    start = starts[0]
+    if start + duration > time[-1]:
+        raise MeasureError(f"record ends within {duration:.3g} s of the conduction at {start:.6g} s")
+    after = np.nonzero(time > start)[0]
+    rising = after[:-1][np.diff(v_gate[after]) >= 0]
+    floor = float(time[rising[0]]) if rising.size else float(time[-1])
+    if floor >= start + duration:
+        return float(np.interp(start + duration, time, margin))
+    _, clipped = measure._clip(time, margin, floor, start + duration)
     return float(np.min(clipped))
 
 

@@ -147,29 +147,43 @@ def test_lateness_limit_rejects_impossible_drive(vpk, vrec):
         halfbridge.lateness_limit(vpk, vrec, FREQUENCY)
 
 
-def test_gate_headroom_takes_the_highest_gate_after_turn_on():
+def falling_gate(time, t_fall, fall=0.3e-9):
+    # gate at VREC that falls to vss in fall seconds from t_fall
+    return np.clip(VREC * (1 - (time - t_fall) / fall), 0.0, VREC)
+
+
+def test_gate_margin_of_a_clean_turn_on_is_vrec_less_threshold():
     time = np.linspace(0, 100e-9, 100001)
-    value = gate(time, [(40e-9, 90e-9)])
-    # a bounce to 1.1 V, 4 ns after the turn-on, and a higher one after the 10 ns window
-    value = value + 1.1 * np.exp(-(((time - 44e-9) / 0.5e-9) ** 2)) + 1.4 * np.exp(-(((time - 60e-9) / 0.5e-9) ** 2))
-    headroom = halfbridge.gate_headroom(time, value, VREC, 0, 100e-9, 10e-9)
-    assert headroom == pytest.approx(VREC - 1.1, abs=2e-3)
-    wide = halfbridge.gate_headroom(time, value, VREC, 0, 100e-9, 25e-9)
-    assert wide == pytest.approx(VREC - 1.4, abs=2e-3)
+    value = falling_gate(time, 40e-9)
+    assert halfbridge.gate_margin(time, value, VREC, 0.7, 0, 100e-9, 10e-9) == pytest.approx(VREC - 0.7, abs=1e-3)
+    assert halfbridge.gate_margin(time, value, VREC, 0.5, 0, 100e-9, 10e-9) == pytest.approx(VREC - 0.5, abs=1e-3)
 
 
-def test_gate_headroom_of_a_clean_turn_on_is_the_half_swing():
+def test_gate_margin_takes_the_highest_rise_within_the_window():
     time = np.linspace(0, 100e-9, 100001)
-    assert halfbridge.gate_headroom(time, gate(time, [(40e-9, 90e-9)]), VREC, 0, 100e-9, 10e-9) == pytest.approx(
-        VREC / 2, abs=1e-3)
+    # a bounce to 1.1 V 4 ns into conduction, and a higher one after the 10 ns window
+    value = falling_gate(time, 40e-9) + 1.1 * np.exp(-(((time - 44e-9) / 0.5e-9) ** 2))
+    value = value + 1.4 * np.exp(-(((time - 60e-9) / 0.5e-9) ** 2))
+    assert halfbridge.gate_margin(time, value, VREC, 0.7, 0, 100e-9, 10e-9) == pytest.approx(VREC - 0.7 - 1.1, abs=2e-3)
+    assert halfbridge.gate_margin(time, value, VREC, 0.7, 0, 100e-9, 25e-9) == pytest.approx(VREC - 0.7 - 1.4, abs=2e-3)
 
 
-def test_gate_headroom_fails_without_a_turn_on_or_a_whole_window():
+def test_gate_margin_leaves_out_a_slow_fall():
+    time = np.linspace(0, 100e-9, 100001)
+    slow = falling_gate(time, 40e-9, fall=3e-9)
+    assert halfbridge.gate_margin(time, slow, VREC, 0.7, 0, 100e-9, 10e-9) == pytest.approx(VREC - 0.7, abs=1e-3)
+
+
+def test_gate_margin_fails_without_conduction_or_a_whole_window():
     time = np.linspace(0, 100e-9, 1001)
     with pytest.raises(MeasureError):
-        halfbridge.gate_headroom(time, np.full_like(time, VREC), VREC, 0, 100e-9, 10e-9)
+        halfbridge.gate_margin(time, np.full_like(time, VREC), VREC, 0.7, 0, 100e-9, 10e-9)
     with pytest.raises(MeasureError):
-        halfbridge.gate_headroom(time, gate(time, [(95e-9, 99e-9)]), VREC, 0, 100e-9, 10e-9)
+        halfbridge.gate_margin(time, falling_gate(time, 95e-9), VREC, 0.7, 0, 100e-9, 10e-9)
+    garbled = falling_gate(time, 40e-9)
+    garbled[500] = np.nan
+    with pytest.raises(MeasureError):
+        halfbridge.gate_margin(time, garbled, VREC, 0.7, 0, 100e-9, 10e-9)
 
 
 def test_switch_threshold_from_a_falling_current():

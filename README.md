@@ -124,13 +124,18 @@ code 15 at tt (30 samples of its extraction, a sweep of sense against ref with t
 testbench shows over 30 fixed-seed samples at every corner that every sample can be trimmed. It runs the macro
 itself from the 1.65 kOhm source at the operating VREC (0.39 vpk), with a new code on each comparator every cycle,
 once at the trim's own condition (27 C, 4.2 V) and once at the corner. Each switch's turn-off is taken against
-the zero of its current.
+the zero of its current, and the last turn-off of a conduction counts. The switch's threshold is its gate drive
+at which MP1 passes 10 uA with 50 mV from its terminal to VREC, from a DC run of the bridge in the same testbench
+under each condition. Every row runs at all five corners.
 
 | Row | Figure | Limit |
 |---|---|---|
 | code0_late | code 0 turns off after zero current, under both conditions | at least 0 ns, every sample and at 3 sigma |
 | end_code_in_time | code 13 (code 15 less the later step, less one code for a flat-top reading) turns off no later than the 2% reverse-charge lateness (about 15.2 ns at every corner, from the drive and VREC) | at least 0 ns of margin, every sample and at 3 sigma |
-| turn_on_delay | terminal rising through VREC to the gate at half swing, code 0 | at most 2.5 ns, every sample |
+| turn_on_delay | terminal rising through VREC to the gate at half swing, code 0 | at most 2.5 ns, every sample and at 3 sigma |
+| gate_open_margin | VREC less the switch's threshold less the gate's highest level in the first 10 ns after the switch closes, every code run | at least 0 V, every sample and at 3 sigma |
+| turn_off_move_late | largest move of the last turn-off later from the trim's condition to the corner, codes 0 and 13 | at most 2 ns, every sample and at 3 sigma, not at tt |
+| turn_off_move_early | largest move earlier, as a signed move | at least -3 ns, every sample and at 3 sigma, not at tt |
 
 A negative turn-on delay means that the gate reaches half swing before the terminal crosses VREC, because code 0
 lies about 46 mV below zero at tt. The short reverse current that this causes is part of the rectifier rows'

@@ -40,9 +40,8 @@ vdrived8 driven8 ac2_d8 sin(0 {vpk} 2.1meg)
 vstopd8 piezod8 driven8 sin(0 {vpk} 2.1meg 5u)
 rpiezod8 piezod8 ac1_d8 1.65k
 
-* a transient, since a failed operating point can leave the bias dead unnoticed; 2 ns steps at most
-* follow the drive
-.tran 10n 20u 0 2n
+* a transient, since a failed operating point can leave the bias dead unnoticed
+.tran 10n 20u
 .meas tran i_code0 avg i(vsup0) from=15u to=20u
 .meas tran i_code15 avg i(vsup15) from=15u to=20u
 .meas tran i_drive0 avg i(vsupd0) from=15u to=20u

@@ -89,3 +89,55 @@ def lateness_limit(vpk, vrec, frequency, fraction=REVERSE_LIMIT):
     excess = (2 * vpk * math.cos(angle) - vrec * (math.pi - 2 * angle)) / omega
     slope = vpk * omega * math.cos(angle)
     return math.sqrt(2.0 * fraction * excess / slope)
+
+
+def gate_margin(time, v_gate, vrec, threshold, t_start, t_end, duration):
+    """Least margin of the gate below VREC less threshold over the first duration of conduction.
+
+    Conduction starts where the gate first falls through VREC less threshold in the window. The gate's own
+    fall is left out: the margin is taken from the end of that fall, the first sample at which the gate no
+    longer falls, so only a rise back within duration counts. Negative when the gate rises above the level.
+    """
+    time, (v_gate, vrec) = measure._series(time, v_gate, vrec)
+    if not duration > 0:
+        raise MeasureError(f"bad duration {duration!r} s")
+    margin = vrec - threshold - v_gate
+    starts = [t for t in measure._crossings(time, margin, rising=True) if t_start <= t <= t_end]
+    if not starts:
+        raise MeasureError(f"the gate never falls below VREC less {threshold:.4g} V between {t_start:.6g} and "
+                           f"{t_end:.6g} s")
+    start = starts[0]
+    if start + duration > time[-1]:
+        raise MeasureError(f"record ends within {duration:.3g} s of the conduction at {start:.6g} s")
+    after = np.nonzero(time > start)[0]
+    rising = after[:-1][np.diff(v_gate[after]) >= 0]
+    floor = float(time[rising[0]]) if rising.size else float(time[-1])
+    if floor >= start + duration:
+        return float(np.interp(start + duration, time, margin))
+    _, clipped = measure._clip(time, margin, floor, start + duration)
+    return float(np.min(clipped))
+
+
+def switch_threshold(v_gate, current, vrec, level):
+    """Gate drive below VREC at which the switch's current, swept against its gate, falls through level."""
+    v_gate, (current,) = measure._series(v_gate, current)
+    if not level > 0:
+        raise MeasureError(f"bad current level {level!r} A")
+    try:
+        gate = measure.t_cross(v_gate, current, level, rising=False, after=-math.inf)
+    except MeasureError:
+        raise MeasureError(
+            f"the switch's current never falls through {level:.3g} A between gate levels "
+            f"{v_gate[0]:.3g} and {v_gate[-1]:.3g} V") from None
+    return vrec - gate
+
+
+def moves(trim, corner, codes):
+    """Last turn-off at the corner less that at the trim condition, for each (half, code) of codes."""
+    result = {}
+    for half in "ab":
+        for code in codes:
+            if (half, code) not in trim or (half, code) not in corner:
+                raise MeasureError(f"no turn-off of half {half} at code {code} under both conditions")
+            result[half, code] = corner[half, code] - trim[half, code]
+    return result

@@ -147,3 +147,29 @@ def test_main_fails_without_its_values(tmp_path):
             assert not other.exists()
             continue
         raise AssertionError(f"{contact_file.name} was accepted")
+
+
+def test_parallel_units_of_one_bit_become_one_leg():
+    text = fingers.legs((CASES / "fingers_legs.spice").read_text())
+    units = [line.split() for line in text.splitlines() if line.startswith("X") and "w=1 l=4" in line]
+    sinks = [words for words in units if words[2] == "nb"]
+    assert len(sinks) == 2
+    counts = sorted(dict(word.split("=") for word in words[6:]).get("m", "1") for words in sinks)
+    assert counts == ["1", "2"]
+    merged = next(words for words in sinks if "m=2" in words)
+    assert "mult=2" in merged
+    assert sum(1 for line in text.splitlines() if line.startswith("X")) == 13 - 3
+
+
+def test_capacitors_of_a_merged_unit_move_to_the_kept_leg():
+    text = fingers.legs((CASES / "fingers_legs.spice").read_text())
+    caps = [line.split() for line in text.splitlines() if line.startswith("C")]
+    assert sorted((words[1], words[3]) for words in caps if words[2] == "vss") == [("net_2", "0.5f"),
+                                                                                 ("net_2", "0.7f")]
+
+
+def test_a_unit_of_another_size_or_a_gate_on_the_leg_is_not_merged():
+    text = fingers.legs((CASES / "fingers_legs.spice").read_text())
+    assert "l=3.9" in text
+    assert any(line.startswith("X13 leg4 leg4 leg4") for line in text.splitlines())
+    assert any(line.split()[1:4] == ["leg1", "e0", "g1b"] for line in text.splitlines() if line.startswith("X"))

@@ -9,8 +9,8 @@ xmb3_1 pb nb rb vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4
 xmb3_2 pb nb rb vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
 xmb3_3 pb nb rb vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
 xmb3_4 pb nb rb vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xmb4_1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29   $ gm/ID 19, 1.3 uA
-xrb rb vss vss sky130_fd_pr__res_high_po w=0.35 l=42   $ about 39 kOhm, sets 1.3 uA at tt and with xr1 the trim step of 5.5 mV
+xmb4 nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ gm/ID 19, 1.3 uA
+xrb rb vss vss sky130_fd_pr__res_high_po w=0.35 l=42   $ about 39 kOhm, sets 1.3 uA at tt and with xr1 the trim step
 
 * start-up
 * st and ready form a latch that powers up holding. While it holds, pb is kicked down, m is cleared and out
@@ -32,44 +32,54 @@ xms4 m st vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xms5 out ready ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ holds out at ref
 
 * ref-side gate line
-xmd1_1 g1 g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.145 as=0.145 pd=1.29 ps=1.29   $ gm/ID 9, 3.2 uA at code 0
-xmd1_2 g1 g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xmn1_1 g1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.29 as=0.29 pd=2.29 ps=2.29   $ gm/ID 19, 2.6 uA
-xmn1_2 g1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
-xmn1_3 g1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
-xmn1_4 g1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
-xmf_1 g1b g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=1.35 ad=0.145 as=0.145 pd=1.29 ps=1.29   $ gm/ID 11, 2.0 uA or about 12 units, which places code 0, 8 um2 since its offset moves g1b one for one
-xmf_2 g1b g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=1.35 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xmf_3 g1b g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=1.35 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xmf_4 g1b g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=1.35 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xmf_5 g1b g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=1.35 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xmf_6 g1b g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=1.35 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xr1 g1b g1 vss sky130_fd_pr__res_high_po w=0.35 l=86   $ about 80 kOhm, 14 mV of gate shift per trim unit
+xmd1_1 g1 g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29   $ 13 of 18 shares of the 22 unit currents, same fingers as xmf so that their ratio holds over temperature
+xmd1_2 g1 g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xmd1_3 g1 g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xmd1_4 g1 g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xmd1_5 g1 g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xmd1_6 g1 g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xmd1_7 g1 g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xmd1_8 g1 g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xmd1_9 g1 g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xmd1_10 g1 g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xmd1_11 g1 g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xmd1_12 g1 g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xmd1_13 g1 g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xmf_1 g1b g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29   $ 5 shares, so xr1 carries no current at code 9
+xmf_2 g1b g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xmf_3 g1b g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xmf_4 g1b g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xmf_5 g1b g1 ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xr1 g1b g1 vss sky130_fd_pr__res_high_po w=0.35 l=72   $ gate shift per trim unit
 xmc_1 vss g1b vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.29 as=0.29 pd=2.29 ps=2.29   $ about 70 fF, holds g1b against the sense edge
 xmc_2 vss g1b vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
 
 * common-gate input and pull-down mirror
-xmi1_1 m g1b sense nw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.145 as=0.145 pd=1.29 ps=1.29   $ gm/ID 8, 41 uA at threshold, from sense
-xmi1_2 m g1b sense nw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xmi1_3 m g1b sense nw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xmi1_4 m g1b sense nw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xmi1_5 m g1b sense nw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xmi1_6 m g1b sense nw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xmi1_7 m g1b sense nw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xmi1_8 m g1b sense nw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xmi1_9 m g1b sense nw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xmi1_10 m g1b sense nw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xmi1_11 m g1b sense nw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xmi1_12 m g1b sense nw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xmnm_1 m m vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.0725 as=0.0725 pd=0.79 ps=0.79   $ gm/ID 4, long for matching
+xmi1_1 m g1b sense nw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29   $ gm/ID 8 at threshold, from sense
+xmi1_2 m g1b sense nw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xmi1_3 m g1b sense nw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xmi1_4 m g1b sense nw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xmi1_5 m g1b sense nw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xmi1_6 m g1b sense nw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xmi1_7 m g1b sense nw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xmi1_8 m g1b sense nw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xmi1_9 m g1b sense nw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xmi1_10 m g1b sense nw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xmi1_11 m g1b sense nw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xmi1_12 m g1b sense nw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xmnm_1 m m vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.0725 as=0.0725 pd=0.79 ps=0.79   $ long for matching
 xmnm_2 m m vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-xmno_1 out m vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.0725 as=0.0725 pd=0.79 ps=0.79   $ gm/ID 4, 80 uA at threshold only. Twice xmnm, so that xmi1 trips at a current density that keeps xmf saturated at code 15 at fast_hot
+xmno_1 out m vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.0725 as=0.0725 pd=0.79 ps=0.79   $ 4 times xmnm, so xmi1 trips at a fraction of the pull-up current
 xmno_2 out m vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
 xmno_3 out m vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
 xmno_4 out m vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xmno_5 out m vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xmno_6 out m vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xmno_7 out m vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xmno_8 out m vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
 
 * sense-side gate line and pull-up
-xmd2_1 g2 g2 sense nw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.145 as=0.145 pd=1.29 ps=1.29   $ gm/ID 9, 3.9 uA from sense, same length as xmpo so the pull-up does not grow with the corner
+xmd2_1 g2 g2 sense nw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.145 as=0.145 pd=1.29 ps=1.29   $ from sense, same length as xmpo so the pull-up does not grow with the corner
 xmd2_2 g2 g2 sense nw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.145 as=0.145 pd=1.29 ps=1.29
 xmn2_1 g2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.29 as=0.29 pd=2.29 ps=2.29   $ gm/ID 19, 3.9 uA
 xmn2_2 g2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
@@ -77,66 +87,130 @@ xmn2_3 g2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.29 as=0.29 pd=2.29 ps=
 xmn2_4 g2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
 xmn2_5 g2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
 xmn2_6 g2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
-xmpo_1 out g2 ref ref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.29 pd=2.29 ps=2.29   $ gm/ID 7, 80 uA at threshold only
-xmpo_2 out g2 ref ref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.29 pd=2.29 ps=2.29
-xmpo_3 out g2 ref ref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.29 pd=2.29 ps=2.29
-xmpo_4 out g2 ref ref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.29 pd=2.29 ps=2.29
-xmpo_5 out g2 ref ref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.29 pd=2.29 ps=2.29
-xmpo_6 out g2 ref ref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.29 pd=2.29 ps=2.29
-xmpo_7 out g2 ref ref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.29 pd=2.29 ps=2.29
-xmpo_8 out g2 ref ref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.29 pd=2.29 ps=2.29
-xmpo_9 out g2 ref ref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.29 pd=2.29 ps=2.29
-xmpo_10 out g2 ref ref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmpo_1 out g2 ref ref sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.261 as=0.261 pd=2.09 ps=2.09   $ pull-up, conducts at threshold only
+xmpo_2 out g2 ref ref sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.261 as=0.261 pd=2.09 ps=2.09
+xmpo_3 out g2 ref ref sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.261 as=0.261 pd=2.09 ps=2.09
+xmpo_4 out g2 ref ref sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.261 as=0.261 pd=2.09 ps=2.09
+xmpo_5 out g2 ref ref sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.261 as=0.261 pd=2.09 ps=2.09
+
+* blanking delay
+* While out is low the bias charges arm. The legs are armed once arm passes the first inverter, a blanking
+* time after turn-on. When out rises the discharge is limited by a bias mirror, so the legs stay armed for
+* a short hold and an early turn-off closes again at the armed threshold. st clears arm at power-up.
+xmta outb out ref ref sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ trip point as high as the buffer's, so the hold starts once the switch opens
+xmtb outb out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtc opened outb ref ref sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmtd opened outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmt1 ch pb ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ charge current from the bias
+xmt2 arm opened ch ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ charges only while the switch is on
+xmt3 arm opened dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ discharges once the switch opens
+xmt4_1 dn nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29   $ discharge current, sets the hold
+xmt4_2 dn nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmt4_3 dn nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmt5 arm st vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ disarmed under the start-up latch
+xct1 ref arm ref ref sky130_fd_pr__pfet_01v8 w=1.4 l=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38   $ holds charge near vss
+xct2 vss arm vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38   $ holds charge near ref
+xmt6 disarmed arm ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, arm passes slowly
+xmt7 disarmed arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmt8 armed disarmed ref ref sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmt9 armed disarmed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* trim bits gated by armed
+xga0 nx0 t0 ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ nand
+xgb0 nx0 armed ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgc0 nx0 t0 ns0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgd0 ns0 armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xge0 e0 nx0 ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ inverter
+xgf0 e0 nx0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xga1 nx1 t1 ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgb1 nx1 armed ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgc1 nx1 t1 ns1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgd1 ns1 armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xge1 e1 nx1 ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgf1 e1 nx1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xga2 nx2 t2 ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgb2 nx2 armed ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgc2 nx2 t2 ns2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgd2 ns2 armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xge2 e2 nx2 ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgf2 e2 nx2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xga3 nx3 t3 ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgb3 nx3 armed ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgc3 nx3 t3 ns3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgd3 ns3 armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xge3 e3 nx3 ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgf3 e3 nx3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * trim legs
 * Each unit steers its current either through xr1 (bit 0) or straight into g1 (bit 1), so the
 * threshold moves by a fixed gate shift per unit and the xmd1 current never changes with the code.
-* A gate shift is linear in the unit count, unlike a current ratio on the weak-inversion input.
-xsw1 leg1 t0 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xsn1 g1 t0 leg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xcs1 leg1 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ gm/ID 18, 170 nA unit
-xsw2 leg2 t1 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xsn2 g1 t1 leg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xcs2 leg2 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 170 nA unit
-xsw3 leg3 t1 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xsn3 g1 t1 leg3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xcs3 leg3 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 170 nA unit
-xsw4 leg4 t2 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xsn4 g1 t2 leg4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xcs4 leg4 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 170 nA unit
-xsw5 leg5 t2 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xsn5 g1 t2 leg5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xcs5 leg5 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 170 nA unit
-xsw6 leg6 t2 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xsn6 g1 t2 leg6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xcs6 leg6 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 170 nA unit
-xsw7 leg7 t2 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xsn7 g1 t2 leg7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xcs7 leg7 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 170 nA unit
-xsw8 leg8 t3 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xsn8 g1 t3 leg8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xcs8 leg8 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 170 nA unit
-xsw9 leg9 t3 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xsn9 g1 t3 leg9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xcs9 leg9 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 170 nA unit
-xsw10 leg10 t3 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xsn10 g1 t3 leg10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xcs10 leg10 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 170 nA unit
-xsw11 leg11 t3 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xsn11 g1 t3 leg11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xcs11 leg11 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 170 nA unit
-xsw12 leg12 t3 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xsn12 g1 t3 leg12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xcs12 leg12 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 170 nA unit
-xsw13 leg13 t3 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xsn13 g1 t3 leg13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xcs13 leg13 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 170 nA unit
-xsw14 leg14 t3 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xsn14 g1 t3 leg14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xcs14 leg14 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 170 nA unit
-xsw15 leg15 t3 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xsn15 g1 t3 leg15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-xcs15 leg15 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 170 nA unit
+* The last units are steered by armed alone and move the threshold late while disarmed.
+xsw1 leg1 e0 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
+xsn1 g1 e0 leg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
+xcs1 leg1 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 170 nA unit
+xsw2 leg2 e1 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn2 g1 e1 leg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcs2 leg2 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw3 leg3 e1 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn3 g1 e1 leg3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcs3 leg3 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw4 leg4 e2 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn4 g1 e2 leg4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcs4 leg4 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw5 leg5 e2 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn5 g1 e2 leg5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcs5 leg5 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw6 leg6 e2 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn6 g1 e2 leg6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcs6 leg6 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw7 leg7 e2 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn7 g1 e2 leg7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcs7 leg7 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw8 leg8 e3 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn8 g1 e3 leg8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcs8 leg8 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw9 leg9 e3 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn9 g1 e3 leg9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcs9 leg9 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw10 leg10 e3 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn10 g1 e3 leg10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcs10 leg10 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw11 leg11 e3 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn11 g1 e3 leg11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcs11 leg11 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw12 leg12 e3 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn12 g1 e3 leg12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcs12 leg12 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw13 leg13 e3 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn13 g1 e3 leg13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcs13 leg13 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw14 leg14 e3 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn14 g1 e3 leg14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcs14 leg14 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw15 leg15 e3 g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn15 g1 e3 leg15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcs15 leg15 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw16 leg16 armed g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
+xsn16 g1 armed leg16 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
+xcs16 leg16 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 170 nA unit
+xsw17 leg17 armed g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn17 g1 armed leg17 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcs17 leg17 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw18 leg18 armed g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn18 g1 armed leg18 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcs18 leg18 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw19 leg19 armed g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn19 g1 armed leg19 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcs19 leg19 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw20 leg20 armed g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn20 g1 armed leg20 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcs20 leg20 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw21 leg21 armed g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn21 g1 armed leg21 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcs21 leg21 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw22 leg22 armed g1b ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn22 g1 armed leg22 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcs22 leg22 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * well capacitor
 * The selected well floats while the terminal is near VREC, and the terminal edge pumps it by up to 0.3 V.

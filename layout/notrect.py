@@ -1,3 +1,4 @@
+import itertools
 import math
 import os
 from types import SimpleNamespace
@@ -109,7 +110,7 @@ def contact_column(sheet, xc, y0, y1):
     return SimpleNamespace(licons=centres, y0=snap(low), y1=snap(top))
 
 
-def mosfet(sheet, x, y, kind, w, l, nf=1, lvt=False, dummies=0, bar="top", level=0):
+def mosfet(sheet, x, y, kind, w, l, nf=1, lvt=False, dummies=0, bar="top", level=0, joined=True):
     """Fingered nfet or pfet with vertical fingers; x, y is the diffusion's lower left corner.
 
     l is one length or one per real gate. bar is "top", "bottom", None, or one entry per real gate
@@ -163,7 +164,7 @@ def mosfet(sheet, x, y, kind, w, l, nf=1, lvt=False, dummies=0, bar="top", level
     for side in {b.side for b in bars if b is not None}:
         for rank in {b.level for b in bars if b is not None and b.side == side}:
             row = [b for b in bars if b is not None and b.side == side and b.level == rank]
-            if len(row) > 1:
+            if len(row) > 1 and joined:
                 sheet.box("li", row[0].li[0], row[0].li[1], row[-1].li[2], row[0].li[3])
     for (gx0, gx1), made in zip(real, owner):
         low = made.poly[1] if made and made.side == "bottom" else y - 0.13
@@ -475,78 +476,262 @@ def buffer():
     return SimpleNamespace(sheet=sheet, width=width, track=track, vss=snap(ground - 0.25), vrec=snap(supply + 0.25))
 
 
+def sink_row(sheet, x, y, count, pitch, w, l):
+    """current sinks turned on their side, one w wide diffusion column each and one poly gate across the row;
+    the end columns are dummies with every terminal at vss, their gates contacted on the outer side"""
+    drain_low = snap(y + SD + l)
+    top = snap(drain_low + SD)
+    columns = [snap(x + index * pitch) for index in range(count)]
+    drains = []
+    for index, x0 in enumerate(columns):
+        sheet.box("diff", x0, y, x0 + w, top)
+        strips = []
+        for low in (y, drain_low):
+            licons = sheet.cuts("licon", x0 + 0.06, low + 0.06, x0 + w - 0.06, low + SD - 0.06, 0.17, 0.17)
+            yc = snap(low + SD / 2)
+            li = sheet.box("li", snap(min(cx for cx, _ in licons) - 0.165), yc - 0.085,
+                           snap(max(cx for cx, _ in licons) + 0.165), yc + 0.085)
+            strips.append(li)
+        source, drain = strips
+
+        # source strip straight down to the ring
+        mcons = sheet.cuts("mcon", source[0], source[1], source[2], source[3], 0.17, 0.19)
+        sheet.box("met1", snap(min(cx for cx, _ in mcons) - 0.145), 0.3,
+                  snap(max(cx for cx, _ in mcons) + 0.145), source[3] + 0.06)
+        if index in (0, count - 1):
+            outer = -1 if index == 0 else 1
+            edge = x0 if index == 0 else x0 + w
+            pad = (snap(edge + outer * 0.6), snap(edge + outer * 0.13))
+            sheet.box("poly", min(pad[0], x0 - 0.13), y + SD, max(pad[0], x0 + w + 0.13), drain_low)
+            xc = snap(edge + outer * 0.45)
+            sheet.cuts("licon", xc - 0.085, y + SD + 0.1, xc + 0.085, drain_low - 0.1, 0.17, 0.17)
+            sheet.box("npc", xc - 0.185, y + SD + 0.02, xc + 0.185, drain_low - 0.02)
+            sheet.box("li", xc - 0.085, source[1], xc + 0.085, drain[3])
+            sheet.box("li", min(xc - 0.085, source[0]), source[1], max(xc + 0.085, source[2]), source[3])
+            sheet.box("li", min(xc - 0.085, drain[0]), drain[1], max(xc + 0.085, drain[2]), drain[3])
+        else:
+            drains.append(SimpleNamespace(x0=x0, li=drain))
+    sheet.box("poly", columns[1] - 0.13, y + SD, columns[-2] + w + 0.13, drain_low)
+    sheet.box("nsdm", columns[0] - 0.125, y - 0.125, columns[-1] + w + 0.125, top + 0.125)
+    return SimpleNamespace(columns=columns, drains=drains, y0=y, y1=top, gate=(snap(y + SD), drain_low),
+                           x1=columns[-1] + w)
+
+
+def gate_contact(sheet, xc, yc):
+    """licon on a wide poly gate outside the diffusion, taken up to met1"""
+    sheet.box("licon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
+    sheet.box("npc", xc - 0.185, yc - 0.185, xc + 0.185, yc + 0.185)
+    via(sheet, xc, yc, bottom="li")
+
+
+def pair(sheet, x, y, n, p, levels=(0,), shift=0.0):
+    """n device at y with its gates run straight up into a p device above, each gate on a bar of its own level
+    between them; n and p are (finger width, length, lvt), and shift moves the p device along x"""
+    nf = len(levels)
+    lower = mosfet(sheet, x, y, "n", n[0] * nf, n[1], nf=nf, lvt=n[2], bar=[("top", level) for level in levels],
+                   joined=False)
+    low = snap(lower.y1 + BAR_GAP - 0.08 + max(levels) * BAR_STEP + BAR + BAR_GAP - 0.08)
+    upper = mosfet(sheet, snap(x + shift), low, "p", p[0] * nf, p[1], nf=nf, lvt=p[2], bar=None)
+    for (nx0, nx1), (px0, px1), bar in zip(lower.gates, upper.gates, lower.owner):
+        sheet.box("poly", max(nx0, px0), lower.y1, min(nx1, px1), upper.y0)
+        sheet.box("poly", min(nx0, px0), bar.poly[1], max(nx1, px1), upper.y0)
+    return SimpleNamespace(n=lower, p=upper, bars=lower.bars)
+
+
+def join(sheet, first, second):
+    """met1 between two strips one above the other"""
+    sheet.box("met1", min(first.xc, second.xc) - TOOTH / 2, min(first.y0, second.y0),
+              max(first.xc, second.xc) + TOOTH / 2, max(first.y1, second.y1))
+
+
+def place_mirror(diodes, shifts):
+    """drain strip nets of a diode and shift mirror on one diffusion with shared drains: the end strips serve one
+    finger each, the inner ones two; picks the arrangement whose shift fingers sit closest to the middle"""
+    fingers = diodes + shifts
+    drains = list(range(0, fingers + 1, 2))
+    served = {s: [f for f in (s, s + 1) if 1 <= f <= fingers] for s in drains}
+    best = None
+    middle = (fingers + 1) / 2
+    for count in range(1, len(drains) + 1):
+        for choice in itertools.combinations(drains, count):
+            taken = [f for s in choice for f in served[s]]
+            if len(taken) != shifts:
+                continue
+            offset = abs(sum(taken) / len(taken) - middle)
+            spread = -min((b - a for a, b in zip(taken, taken[1:])), default=0)
+            key = (round(offset, 6), spread)
+            if best is None or key < best[0]:
+                best = (key, set(choice))
+    if best is None:
+        raise ValueError(f"no arrangement of {diodes} and {shifts} fingers on shared drains")
+    return ["g1b" if s in best[1] else "g1" if s in served else "ref" for s in range(fingers + 1)]
+
+
 def comparator():
     sheet = Sheet(db.Layout(), "notrect_comparator")
     sheet.layout.dbu = 0.001
-    width, height = 92.5, 34.6
+
+    # sizes that may still move; every placement below follows from them
+    diode_fingers = 13          # xmd1
+    shift_fingers = 5           # xmf
+    line_length = 0.7           # xmd1 and xmf
+    discharge_fingers = 3       # xmt4, 4 um each
+    discharge_length = 2
+    hold_cap = 1.4              # xct1 and xct2, width and length
+    shift_resistor = 72         # xr1
+    bias_resistor_length = 42   # xrb
+    units, gated = 22, 15
     left = 1.0
 
-    # guard ring to vss
-    tap_ring(sheet, "p", 0, 0, width, height)
-    for x0, y0, x1, y1 in ((0, 0, width, 0.5), (0, height - 0.5, width, height),
-                           (0, 0, 0.5, height), (width - 0.5, 0, width, height)):
-        sheet.box("met1", x0, y0, x1, y1)
-    for x0, y0, x1, y1 in ((0.3, 0.06, width - 0.3, 0.23), (0.3, height - 0.23, width - 0.3, height - 0.06),
-                           (0.06, 0.3, 0.23, height - 0.3), (width - 0.23, 0.3, width - 0.06, height - 0.3)):
-        sheet.cuts("mcon", x0, y0, x1, y1, 0.17, 0.19)
+    # trim unit columns: A is the armed group, digits are the gated bits, placed about the middle of the row
+    order = "A33A32A3210A123A23A33A"
+    assert len(order) == units and order.count("A") == units - gated
+    assert [order.count(str(bit)) for bit in range(4)] == [1, 2, 4, 8]
 
-    # met2 channels under the p row, between the rows and under the resistors
-    # the p row lands on the lower half of the middle channel and the n row on the upper half, so that their
-    # teeth never meet
-    trim = Channel(sheet, {"t0": 4.8, "t1": 5.3, "t2": 5.8, "t3": 6.3, "g1": 6.8, "g1b": 7.3, "ref": 7.8})
-    lower = Channel(sheet, {"ref": 13.4, "pb": 13.9, "ready": 13.9, "g2": 13.9, "nb": 14.4, "vss": 14.4, "m": 14.4,
-                            "sx": 14.9, "st": 14.9, "out": 14.9, "sense": 14.9})
-    upper = Channel(sheet, {"nb": 15.4, "pb": 15.9, "g1": 16.4, "st": 16.4, "out": 16.4, "g2": 16.9, "m": 17.4,
-                            "ready": 17.9})
-    top = Channel(sheet, {"vss": 23.9, "rb": 24.4, "g1b": 24.9, "g1": 25.4})
+    # heights: sinks and their tracks, the switch band, the channels under the p row, then the rows above
+    sink_y = 1.0
+    below = {"e0": 1.7, "e1": 2.2, "e2": 2.7, "e3": 3.2, "armed": 3.7}
+    band = snap(sink_y + 2 * SD + 4 + 0.32)
+    band_p = snap(band + 0.42 + 0.65)
+    well_top = snap(band_p + 0.42 + 0.24)
+    switch_tap = snap(band_p + 0.42 + 0.46)
+    guide = snap(switch_tap + 0.7)
+    row_p = snap(guide + 3.05)
+    shift = row_p - 8.5
 
-    # trim units, one column each (sink, n switch, p switch), bits placed about the middle unit
-    base, pitch = 1.3, 4.85
-    order = [3, 3, 3, 3, 2, 2, 1, 0, 1, 2, 2, 3, 3, 3, 3]
-    sink_bars = []
-    for k in range(17):
-        u = snap(left + k * pitch)
-        sink = mosfet(sheet, u, base, "n", 1, 4, bar="bottom")
-        bar = sink.bars[0]
-        if k in (0, 16):
-            # dummy sink, every terminal at vss
-            sheet.box("li", sink.strips[0].xc - 0.085, bar.li[1], sink.strips[1].xc + 0.085, bar.li[3])
-            for strip in sink.strips:
-                sheet.box("li", strip.xc - 0.085, bar.li[1], strip.xc + 0.085, strip.li[0] + 0.01)
-                tooth(sheet, strip, 0.5)
-            continue
-        sink_bars.append(bar)
-        down = mosfet(sheet, u + 3.85, base + 1.47, "n", 0.42, 0.15, bar="top")
-        up = mosfet(sheet, u + 4.29, base + 2.54, "p", 0.42, 0.35, lvt=True, bar="bottom")
+    # delay and gate logic in the band at the left, trim units after them
+    discharge_top = snap(sink_y - 0.1 + 4)
+    pitch = 2.2
+    delay = Channel(sheet, {"out": 1.7, "nb": 1.7, "outb": 2.2, "pb": 2.2, "opened": 2.7, "st": 2.7, "arm": 3.2,
+                            "armed": 3.7, "dn": 4.2, "disarmed": 4.7})
+    sinks_track = Channel(sheet, {name: y for name, y in below.items() if name != "armed"})
+    guides = Channel(sheet, {"t0": guide, "t1": guide + 0.5, "t2": guide + 1.0, "t3": guide + 1.5,
+                             "g1": guide, "g1b": guide + 0.5})
+    mirror_track = Channel(sheet, {"ref": guide + 1.0, "g1": guide + 1.5, "g1b": guide + 2.0})
+
+    # xmt4 under three delay cells, whose teeth pass between its strips
+    hold = mosfet(sheet, left, sink_y - 0.1, "n", 4 * discharge_fingers, discharge_length, nf=discharge_fingers,
+                  bar="top")
+    for index, strip in enumerate(hold.strips):
+        if index % 2:
+            drop(sheet, delay, "dn", strip)
+        else:
+            tooth(sheet, strip, 0.3)
+    windows = [snap(a.xc + 0.7) for a, b in zip(hold.strips, hold.strips[1:])]
+
+    # inverter chain: out -> outb -> opened, arm -> disarmed -> armed
+    cells = {}
+    for name, x, n, p, gate, output in (("a", windows[0], (0.42, 0.15, False), (2, 0.15, False), "out", "outb"),
+                                        ("b", windows[1], (0.42, 0.15, False), (0.84, 0.15, False), "outb", "opened"),
+                                        ("e", windows[2], (0.42, 0.15, False), (0.84, 0.15, False), "disarmed", "armed")):
+        cell = pair(sheet, x, band, n, p)
+        cells[name] = cell
+        tooth(sheet, cell.n.strips[0], 0.3)
+        join(sheet, cell.n.strips[1], cell.p.strips[1])
+        drop(sheet, delay, output, cell.n.strips[1])
+        lead(sheet, delay, gate, cell.bars[0], snap(x - 0.3))
+    lead(sheet, delay, "nb", hold.bars[0], snap(hold.x1 + 0.3))
+
+    x = snap(hold.x1 + 1.04)
+    slow = pair(sheet, x, band, (0.42, 1, False), (0.42, 1, False))
+    tooth(sheet, slow.n.strips[0], 0.3)
+    join(sheet, slow.n.strips[1], slow.p.strips[1])
+    drop(sheet, delay, "disarmed", slow.n.strips[1])
+    lead(sheet, delay, "arm", slow.bars[0], snap(x - 0.3))
+
+    # xmt3 and xmt2 share the gate opened; xmt2's source ch meets xmt1 beside it
+    x = snap(slow.n.x1 + 0.72)
+    charge = pair(sheet, x, band, (0.42, 0.15, False), (0.42, 0.35, True), shift=-0.1)
+    join(sheet, charge.n.strips[0], charge.p.strips[0])
+    drop(sheet, delay, "arm", charge.n.strips[0])
+    drop(sheet, delay, "dn", charge.n.strips[1])
+    lead(sheet, delay, "opened", charge.bars[0], snap(x - 0.4))
+    source = mosfet(sheet, snap(charge.p.x1 + 0.27), band_p, "p", 1, 4, lvt=True, bar="bottom")
+    ch, supply = source.strips
+    sheet.box("met1", charge.p.strips[1].xc - 0.13, band_p + 0.03, ch.xc + 0.13, band_p + 0.33)
+    lead(sheet, delay, "pb", source.bars[0], snap(source.x1 + 0.3))
+
+    sheet.box("psdm", hold.x0 - 0.125, band_p - 0.125, source.x1 + 0.125, band_p + 0.545)
+
+    # xmt5, then the hold capacitors on arm
+    clear_arm = mosfet(sheet, snap(source.x1 + 1.1), band, "n", 0.42, 0.5, lvt=True, bar="top")
+    tooth(sheet, clear_arm.strips[0], 0.3)
+    drop(sheet, delay, "arm", clear_arm.strips[1])
+    lead(sheet, delay, "st", clear_arm.bars[0], snap(clear_arm.x0 - 0.3))
+    cap_low = mosfet(sheet, snap(clear_arm.x1 + 0.66), band, "n", hold_cap, hold_cap, bar="bottom")
+    for strip in cap_low.strips:
+        tooth(sheet, strip, 0.3)
+    lead(sheet, delay, "arm", cap_low.bars[0], snap(cap_low.x0 - 0.3))
+    cap_high = mosfet(sheet, snap(cap_low.x1 + 0.92), band_p, "p", hold_cap, hold_cap, bar="bottom")
+    lead(sheet, delay, "arm", cap_high.bars[0], snap(cap_high.x0 - 0.3))
+
+    # trim bits gated by armed: nand (t, armed) and inverter on one diffusion each side
+    bits = []
+    x = snap(cap_high.x1 + 1.0)
+    for bit in range(4):
+        cell = pair(sheet, x, band, (0.42, 0.15, False), (0.42, 0.15, False), levels=(0, 1, 0))
+        nx, _, ground, enable = cell.n.strips
+        _, nx_p, _, enable_p = cell.p.strips
+        tooth(sheet, ground, 0.3)
+        join(sheet, cell.n.strips[3], enable_p)
+        level = cell.bars[0].y
+        sheet.box("met1", nx.xc - 0.13, nx.y0, nx.xc + 0.13, level + 0.13)
+        sheet.box("met1", nx.xc - 0.13, level - 0.17, snap(x + 1.08), level + 0.17)
+        sheet.box("met1", nx_p.xc - 0.13, level - 0.13, nx_p.xc + 0.13, nx_p.y1)
+        inverter = cell.bars[2]
+        sheet.box("li", snap(x + 0.865), inverter.li[1], inverter.li[2], inverter.li[3])
+        via(sheet, snap(x + 0.95), level, bottom="li")
+        drop(sheet, sinks_track, f"e{bit}", enable)
+        lead(sheet, guides, f"t{bit}", cell.bars[0], snap(x - 0.3))
+        lead(sheet, delay, "armed", cell.bars[1], snap(x - 0.72))
+        bits.append(cell)
+        x = snap(x + 2.6)
+    sheet.box("nsdm", bits[0].n.x0 - 0.125, band - 0.125, bits[-1].n.x1 + 0.125, band + 0.545)
+    sheet.box("psdm", bits[0].p.x0 - 0.125, bits[0].p.y0 - 0.125, bits[-1].p.x1 + 0.125, bits[-1].p.y1 + 0.125)
+
+    # sink row and switches, one column a unit
+    trim_x = snap(x - 0.2)
+    sinks = sink_row(sheet, trim_x, sink_y, units + 2, pitch, 1, 4)
+    for column, net in zip(sinks.drains, order):
+        u = column.x0
+        down = mosfet(sheet, u, band, "n", 0.42, 0.15, bar="top")
+        up = mosfet(sheet, snap(u + 0.44), band_p, "p", 0.42, 0.35, lvt=True, bar="bottom")
         low, high = down.bars[0], up.bars[0]
         sheet.box("poly", low.poly[0], low.poly[1], high.poly[2], low.poly[3])
         sheet.box("li", low.li[0], low.li[1], high.li[2], low.li[3])
-        sheet.box("npc", low.li[0] - 0.02, base + 2.03, high.li[2] + 0.02, base + 2.4)
-        lead(sheet, trim, f"t{order[k - 1]}", low, u + 3.0)
-        drop(sheet, trim, "g1", down.strips[0])
-        drop(sheet, trim, "g1b", up.strips[1])
-        sheet.box("met1", u + 4.305, sink.strips[1].y0, u + 4.565, up.strips[0].y1)
-        tooth(sheet, sink.strips[0], 0.5)
-    sheet.box("li", sink_bars[0].li[0], sink_bars[0].li[1], sink_bars[-1].li[2], sink_bars[0].li[3])
-    last = snap(left + 16 * pitch + 4.58)
-    sheet.box("nsdm", left - 0.125, base - 0.125, last + 0.125, base + 2.015)
+        sheet.box("npc", low.li[0] - 0.02, down.y1 + 0.14, high.li[2] + 0.02, up.y0 - 0.14)
+        leg = down.strips[1]
+        sheet.box("li", leg.xc - 0.085, column.li[1], leg.xc + 0.085, leg.li[0] + 0.01)
+        join(sheet, leg, up.strips[0])
+        drop(sheet, guides, "g1", down.strips[0])
+        drop(sheet, guides, "g1b", up.strips[1])
+        lead(sheet, delay if net == "A" else sinks_track, "armed" if net == "A" else f"e{net}", low, snap(u - 0.35))
+    last = sinks.drains[-1].x0
+    sheet.box("nsdm", trim_x + pitch - 0.125, sinks.y1, last + 0.855, band + 0.545)
+    sheet.box("psdm", trim_x + pitch + 0.315, band_p - 0.125, last + 1.495, band_p + 0.545)
 
-    # well tap of the trim switches, tied to ref at three places
-    tap(sheet, "n", left, 4.55, 80.0, 4.84)
-    for x in (1.2, left + 3 * pitch + 1.5, left + 13 * pitch + 1.5):
-        via(sheet, x, 4.695, bottom="li")
-        sheet.box("met1", x - 0.13, 4.695, x + 0.13, trim.y["ref"])
-        trim.land("ref", x)
+    # one gate contact for the whole sink row, taken up to nb
+    nb_x = snap(sinks.drains[5].x0 + 1.36)
+    gate_contact(sheet, nb_x, 4.7)
+    via(sheet, nb_x, 4.7)
+    sheet.box("met2", nb_x - 0.2, 4.55, nb_x + 0.2, 4.85)
 
-    # p row in the ref well: self-bias pair (xmb1 xmb2 xmb2 xmb1), gate line mirror (xmd1 at both ends of
-    # xmf) under the start-up pull-ups, pull-up
-    row_p = 8.5
-    pair = mosfet(sheet, left, row_p, "p", 16, 4, nf=4, lvt=True, dummies=1, bar="top")
-    # the mirror starts at 28.1 so that its last g1 tooth passes clear of the g1b via of the trim unit below it
-    lengths = [0.5] + [1.35] * 6 + [0.5]
-    mirror = mosfet(sheet, 28.1, row_p, "p", len(lengths), lengths, nf=len(lengths), lvt=True, dummies=1,
-                    bar="bottom")
-    pull = mosfet(sheet, 63.68, row_p, "p", 20, 0.35, nf=10, lvt=True, bar="top")
+    # n taps of the band's well: a rail under the p row at the left, a row over the switches
+    rail = snap(row_p - 0.83)
+    tap(sheet, "n", left, rail - 0.145, snap(trim_x - 0.5), rail + 0.145)
+    via_stack(sheet, left, rail - 0.2, snap(trim_x - 0.5), rail + 0.2, bottom="li", top="met1")
+    for strip in (cells["a"].p.strips[0], cells["b"].p.strips[0], cells["e"].p.strips[0], slow.p.strips[0],
+                  supply, *cap_high.strips, *[s for cell in bits for s in cell.p.strips[0:3:2]]):
+        tooth(sheet, strip, rail)
+
+    # p row in the ref well: self-bias pair (xmb1 xmb2 xmb2 xmb1), gate line mirror (xmd1 and xmf interleaved)
+    # under the start-up pull-ups, pull-up
+    pair_devices = mosfet(sheet, left, row_p, "p", 16, 4, nf=4, lvt=True, dummies=1, bar="top")
+    nets = place_mirror(diode_fingers, shift_fingers)
+    mirror_x = snap(trim_x + 1.8)
+    mirror = mosfet(sheet, mirror_x, row_p, "p", len(nets) - 1, line_length, nf=len(nets) - 1, lvt=True,
+                    dummies=1, bar="bottom")
+    pull = mosfet(sheet, snap(mirror.x1 + 1.2), row_p, "p", 9, 0.35, nf=5, lvt=True, dummies=1, bar="top")
 
     # start-up p side: xms1, xms7, xms0 with xms6 on one diffusion, xms9, the xms10 moscap, and xms5 beside
     # the pull-up, whose out track it shares
@@ -556,32 +741,62 @@ def comparator():
     latch = mosfet(sheet, 38.85, row_s, "p", 0.84, [0.5, 0.35], nf=2, lvt=True, bar=[("top", 0), ("top", 1)])
     release = mosfet(sheet, 41.5, row_s, "p", 0.42, 1, bar="top")
     lift = mosfet(sheet, 44.1, row_s, "p", 1, 3, lvt=True, bar="top")
-    clear = mosfet(sheet, 62.45, row_s, "p", 1, 0.35, lvt=True, bar="top")
+    clear = mosfet(sheet, snap(pull.x0 - 1.23), row_s, "p", 1, 0.35, lvt=True, bar="top")
     sheet.box("psdm", left - 0.125, row_p - 0.125, pull.x1 + 0.125, row_p + 4.125)
-    sheet.box("nwell", left - 0.2, 3.6, 80.2, 5.05)
-    sheet.box("nwell", left - 0.2, 3.6, pull.x1 + 0.18, pair.y1 + 0.18)
+    sheet.box("lvtn", clear.x0 - 0.18, clear.y0 - 0.18, pull.x0 + 0.5, clear.y1 + 0.18)
 
-    # input pair in the selected well nw: xmi1 on bottom bars, xmd2 on the second top level so that its bar
-    # can pass the dummy pads, a a a b a a a by pairs
-    sides = []
+    # input pair in the selected well nw, 2 um inside its edge: xmi1 on bottom bars, xmd2 on the second top
+    # level so that its bar can pass the dummy pads, a a a b a a a by pairs
+    sides, lengths = [], []
     for kind in "aaabaaa":
         sides += [("bottom", 0) if kind == "a" else ("top", 1)] * 2
-    inputs = mosfet(sheet, snap(pull.x1 + 1.67), row_p, "p", 14, 0.35, nf=14, lvt=True, dummies=1, bar=sides)
-    selected = tap(sheet, "n", inputs.x1 + 0.27, row_p, inputs.x1 + 0.56, inputs.y1)
-    strap(sheet, snap(inputs.x1 + 0.415), selected.li[1], selected.li[3])
-    sheet.box("nwell", inputs.x0 - 0.18, row_p - 0.18, inputs.x1 + 0.74, inputs.y1 + 0.18)
-    nw_y = snap(row_p + 0.5)
-    via(sheet, snap(inputs.x1 + 0.415), nw_y)
-    sheet.box("met2", inputs.x1 + 0.285, nw_y - 0.15, width, nw_y + 0.15)
+        lengths += [line_length if kind == "a" else 0.35] * 2
+    inputs = mosfet(sheet, snap(pull.x1 + 5.27), row_p, "p", 14, lengths, nf=14, lvt=True, dummies=1, bar=sides)
+    nw_y = snap(row_p - 0.3)
+    for x_tap in (snap(inputs.x0 - 1.2), snap(inputs.x1 + 0.27)):
+        selected = tap(sheet, "n", x_tap, row_p - 0.5, x_tap + 0.29, inputs.y1)
+        strap(sheet, snap(x_tap + 0.145), selected.li[1], selected.li[3])
+        via(sheet, snap(x_tap + 0.145), nw_y)
+    well_right = snap(inputs.x1 + 2.0)
+    sheet.box("nwell", inputs.x0 - 2.0, row_p - 2.0, well_right, inputs.y1 + 2.0)
+
+    width = snap(max(sinks.x1 + 1.3, well_right + 1.0))
+    height = snap(34.6 + shift + 0.5)
+
+    # wells: the band, the ref well over the p row with the xct2 notch, kept 1.27 um from nw
+    ref_right = snap(pull.x1 + 2.0)
+    notch = (snap(cap_low.x0 - 0.34), snap(cap_low.x1 + 0.34))
+    sheet.box("nwell", left - 0.2, band_p - 0.18, notch[0], well_top + 0.23)
+    sheet.box("nwell", notch[1], band_p - 0.18, snap(last + 2.45), well_top)
+    tap(sheet, "n", snap(last + 1.65), snap(well_top - 0.63), snap(last + 2.25), snap(well_top - 0.34))
+    via(sheet, snap(last + 1.95), snap(well_top - 0.485), bottom="li")
+    sheet.box("nwell", left - 0.2, snap(cap_low.y1 + 0.34), ref_right, pair_devices.y1 + 0.18)
+    sheet.box("nwell", notch[1], band_p - 0.18, ref_right, pair_devices.y1 + 0.18)
+    tap(sheet, "n", snap(trim_x + pitch), switch_tap - 0.145, snap(ref_right - 0.5), switch_tap + 0.145)
+    for index in range(1, units, 5):
+        x_tie = snap(sinks.drains[index].x0 + 1.8)
+        if x_tie > ref_right - 0.6:
+            break
+        via(sheet, x_tie, switch_tap, bottom="li")
+        sheet.box("met1", x_tie - 0.13, switch_tap, x_tie + 0.13, mirror_track.y["ref"])
+        mirror_track.land("ref", x_tie)
+
+    # channels over the p row and the n row
+    lift_y = shift + 0.5
+    lower = Channel(sheet, {"ref": 13.4 + shift, "pb": 13.9 + shift, "ready": 13.9 + shift, "g2": 13.9 + shift,
+                            "nb": 14.4 + shift, "vss": 14.4 + shift, "m": 14.4 + shift, "sx": 14.9 + shift,
+                            "st": 14.9 + shift, "out": 14.9 + shift, "sense": 14.9 + shift})
+    upper = Channel(sheet, {"nb": 15.4 + shift, "pb": 15.9 + shift, "st": 16.4 + shift, "g2": 16.9 + shift,
+                            "out": 17.4 + shift, "m": 17.9 + shift, "ready": 18.4 + shift})
+    top = Channel(sheet, {"vss": 23.9 + lift_y, "rb": 24.4 + lift_y, "g1b": 24.9 + lift_y, "g1": 25.4 + lift_y})
 
     # p row to the channels
     for index, net in enumerate(["pb", "ref", "nb", "ref", "pb"], 1):
-        drop(sheet, lower, net, pair.strips[index])
-    lead(sheet, lower, "pb", pair.bars[0], snap(sum(pair.gates[1]) / 2))
-    for index in range(1, mirror.nf + 2):
-        drop(sheet, trim, "g1" if index in (1, mirror.nf + 1) else "ref" if index % 2 == 0 else "g1b",
-             mirror.strips[index])
-    lead(sheet, trim, "g1", mirror.bars[0], snap(mirror.x0 - 0.3))
+        drop(sheet, lower, net, pair_devices.strips[index])
+    lead(sheet, lower, "pb", pair_devices.bars[0], snap(sum(pair_devices.gates[1]) / 2))
+    for strip, net in zip(mirror.strips[1:-1], nets):
+        drop(sheet, mirror_track, net, strip)
+    lead(sheet, mirror_track, "g1", mirror.bars[0], snap(mirror.x0 - 0.3))
     drop(sheet, lower, "ref", feed.strips[0])
     drop(sheet, lower, "sx", feed.strips[1])
     lead(sheet, lower, "pb", feed.bars[0], snap(sum(feed.gates[0]) / 2))
@@ -601,27 +816,28 @@ def comparator():
     drop(sheet, lower, "ref", clear.strips[0])
     drop(sheet, lower, "out", clear.strips[1])
     lead(sheet, lower, "ready", clear.bars[0], snap(clear.x0 - 0.3))
-    for index, strip in enumerate(pull.strips):
+    for index, strip in enumerate(pull.strips[1:-1]):
         drop(sheet, lower, "out" if index % 2 else "ref", strip)
     lead(sheet, lower, "g2", pull.bars[0], snap(pull.x1 + 0.3))
     for index in range(15):
         drop(sheet, lower, "sense" if index % 2 == 0 else "m" if "aaabaaa"[index // 2] == "a" else "g2",
              inputs.strips[index + 1])
-    lead(sheet, trim, "g1b", inputs.bars[0], snap(inputs.x0 - 0.3))
+    lead(sheet, mirror_track, "g1b", inputs.bars[0], snap(inputs.x0 - 0.3))
     lead(sheet, lower, "g2", inputs.bars[1], snap(inputs.x0 - 0.3))
 
-    # n row: bias mirror (xmb3 xmb4 xmb3), moscap and gate line sinks on one diffusion, start-up n side,
+    # n row: bias mirror (xmb3 xmb4 xmb3), moscap and gate line sink on one diffusion, start-up n side,
     # output mirror (xmnm at both ends)
-    row_n = 19.1
+    row_n = 19.1 + lift_y
     bias = [mosfet(sheet, x, row_n, "n", w, 2, nf=nf, dummies=1, bar="bottom")
             for x, w, nf in ((left, 8, 2), (10.85, 4, 1), (18.4, 8, 2))]
-    sinks = mosfet(sheet, 28.5, row_n, "n", 24, 2, nf=12, dummies=1, bar=["top"] * 2 + ["bottom"] * 10)
+    sinks_n = mosfet(sheet, 28.5, row_n, "n", 16, 2, nf=8, dummies=1, bar=["top"] * 2 + ["bottom"] * 6)
 
     # start-up n side: xms3 and xms8 on one diffusion, xms4, then xms2 sharing vss with the xms11 moscap
-    kick = mosfet(sheet, 61.5, row_n, "n", 0.84, [0.5, 0.15], nf=2, lvt=True, bar="bottom")
-    clamp = mosfet(sheet, 63.32, row_n, "n", 2, 0.15, lvt=True, bar="bottom")
-    hold = mosfet(sheet, 64.75, row_n, "n", 4, 2, nf=2, bar=[("bottom", 0), ("bottom", 1)])
-    output = mosfet(sheet, 70.0, row_n, "n", 3, 0.6, nf=6, dummies=1, bar="bottom")
+    start = snap(sinks_n.x1 + 0.8)
+    kick = mosfet(sheet, start, row_n, "n", 0.84, [0.5, 0.15], nf=2, lvt=True, bar="bottom")
+    clamp = mosfet(sheet, snap(start + 1.82), row_n, "n", 2, 0.15, lvt=True, bar="bottom")
+    holder = mosfet(sheet, snap(start + 3.25), row_n, "n", 4, 2, nf=2, bar=[("bottom", 0), ("bottom", 1)])
+    output = mosfet(sheet, snap(start + 8.5), row_n, "n", 5, 0.6, nf=10, dummies=1, bar="bottom")
     sheet.box("nsdm", left - 0.125, row_n - 0.125, output.x1 + 0.125, row_n + 4.125)
 
     # n row to the channels
@@ -633,10 +849,10 @@ def comparator():
     drop(sheet, top, "vss", bias[1].strips[1])
     drop(sheet, upper, "nb", bias[1].strips[2])
     lead(sheet, upper, "nb", bias[1].bars[0], snap(sum(bias[1].gates[1]) / 2))
-    for index, net in enumerate(["vss"] * 3 + ["g1", "vss", "g1", "vss"] + ["g2", "vss"] * 3, 1):
-        drop(sheet, top if net == "vss" else upper, net, sinks.strips[index])
-    lead(sheet, top, "g1b", sinks.bars[0], snap(sum(sinks.gates[1]) / 2))
-    lead(sheet, upper, "nb", sinks.bars[1], snap(sum(sinks.gates[8]) / 2))
+    for index, net in enumerate(["vss"] * 3 + ["g2", "vss"] * 3, 1):
+        drop(sheet, top if net == "vss" else upper, net, sinks_n.strips[index])
+    lead(sheet, top, "g1b", sinks_n.bars[0], snap(sum(sinks_n.gates[1]) / 2))
+    lead(sheet, upper, "nb", sinks_n.bars[1], snap(sum(sinks_n.gates[5]) / 2))
     drop(sheet, upper, "pb", kick.strips[0])
     drop(sheet, top, "vss", kick.strips[1])
     drop(sheet, upper, "ready", kick.strips[2])
@@ -644,18 +860,18 @@ def comparator():
     drop(sheet, top, "vss", clamp.strips[0])
     drop(sheet, upper, "m", clamp.strips[1])
     lead(sheet, upper, "st", clamp.bars[0], snap(clamp.x1 + 0.3))
-    drop(sheet, upper, "st", hold.strips[0])
-    drop(sheet, top, "vss", hold.strips[1])
-    drop(sheet, top, "vss", hold.strips[2])
-    lead(sheet, upper, "nb", hold.bars[0], snap(sum(hold.gates[0]) / 2))
-    lead(sheet, upper, "ready", hold.bars[1], snap(sum(hold.gates[1]) / 2))
-    for index, net in enumerate(["m", "vss", "out", "vss", "out", "vss", "m"], 1):
+    drop(sheet, upper, "st", holder.strips[0])
+    drop(sheet, top, "vss", holder.strips[1])
+    drop(sheet, top, "vss", holder.strips[2])
+    lead(sheet, upper, "nb", holder.bars[0], snap(sum(holder.gates[0]) / 2))
+    lead(sheet, upper, "ready", holder.bars[1], snap(sum(holder.gates[1]) / 2))
+    for index, net in enumerate(["m"] + ["vss", "out"] * 4 + ["vss", "m"], 1):
         drop(sheet, top if net == "vss" else upper, net, output.strips[index])
-    lead(sheet, upper, "m", output.bars[0], snap(sum(output.gates[4]) / 2))
+    lead(sheet, upper, "m", output.bars[0], snap(sum(output.gates[5]) / 2))
 
     # resistors: xr1 (g1b at the left, g1 at the right) under xrb (rb at the left, vss at the right)
-    gate_resistor = poly_resistor(sheet, 3.1, 26.1, 86)
-    bias_resistor = poly_resistor(sheet, 6.0, 28.21, 42)
+    gate_resistor = poly_resistor(sheet, 3.1, 26.1 + lift_y, shift_resistor)
+    bias_resistor = poly_resistor(sheet, 6.0, 28.21 + lift_y, bias_resistor_length)
     for end, channel, net, x in ((gate_resistor.ends[0], top, "g1b", 2.1),
                                  (gate_resistor.ends[1], top, "g1", gate_resistor.x1 + 1.0),
                                  (bias_resistor.ends[0], top, "rb", 5.0)):
@@ -665,53 +881,72 @@ def comparator():
     for x in (0.25, width - 0.25):
         top.land("vss", x)
 
-    # well capacitor above the resistors, gate on nw, reached by a met3 riser at the right edge
-    # a p-tap row under it keeps the n row within 15 um of the substrate tie
-    tap(sheet, "p", 0.29, 29.22, width - 0.29, 29.51)
-    sheet.box("li", 0.06, 29.28, width - 0.06, 29.45)
-    sheet.box("psdm", 0.165, 28.9, width - 0.165, 29.635)
-    well_track = Channel(sheet, {"nw": 29.75})
-    cap = mosfet(sheet, left, 30.45, "n", 34, 4, nf=10, bar="bottom")
+    # well capacitor above the resistors, gate on nw over the middle of the capacitor, reached by a met3 riser at
+    # the right edge; the p-tap row under it carries a met1 rail to vss so that the n row's substrate tie is low
+    base = 29.22 + lift_y
+    tap(sheet, "p", 0.29, base, width - 0.29, base + 0.29)
+    sheet.box("li", 0.06, base + 0.06, width - 0.06, base + 0.23)
+    sheet.cuts("mcon", 0.5, base + 0.06, width - 0.5, base + 0.23, 0.17, 0.19)
+    sheet.box("met1", 0, base + 0.03, width, base + 0.26)
+    sheet.box("psdm", 0.165, base - 0.32, width - 0.165, base + 0.415)
+    cap = mosfet(sheet, left, base + 1.23, "n", 34, 4, nf=10, bar="bottom")
     for strip in cap.strips:
         tooth(sheet, strip, height - 0.25)
+    well_track = Channel(sheet, {"nw": snap(cap.y0 + 1.7)})
     for index in (1, 4, 8):
         lead(sheet, well_track, "nw", cap.bars[0], snap(sum(cap.gates[index]) / 2))
     link(sheet, snap(width - 1.3), (well_track, "nw"), (Channel(sheet, {"nw": nw_y}), "nw"))
+    sheet.box("met2", inputs.x0 - 1.185, nw_y - 0.15, width, nw_y + 0.15)
 
     # risers between channels
-    nb_x = snap(left + 3 * pitch + 2.3)
-    via(sheet, nb_x, sink_bars[0].y, bottom="li")
-    via(sheet, nb_x, sink_bars[0].y)
-    sheet.box("met2", nb_x - 0.2, sink_bars[0].y - 0.17, nb_x + 0.2, sink_bars[0].y + 0.17)
-    via(sheet, nb_x, sink_bars[0].y, bottom="met2")
-    sheet.box("met3", nb_x - 0.165, sink_bars[0].y, nb_x + 0.165, upper.y["nb"] + 0.2)
-    link(sheet, nb_x, (lower, "nb"), (upper, "nb"))
+    link(sheet, 1.2, (delay, "out"), (upper, "out"))
+    link(sheet, snap(hold.x1 - 0.16), (delay, "nb"), (lower, "nb"), (upper, "nb"))
+    link(sheet, snap(source.x1 + 0.72), (delay, "pb"), (lower, "pb"))
+    link(sheet, snap(clear_arm.x0 + 0.6), (delay, "st"), (upper, "st"))
     link(sheet, 14.0, (lower, "pb"), (upper, "pb"))
-    link(sheet, 27.4, (trim, "ref"), (lower, "ref"))
-    link(sheet, 30.0, (trim, "g1b"), (top, "g1b"))
-    link(sheet, 38.5, (trim, "g1"), (upper, "g1"))
-    link(sheet, 76.5, (trim, "g1"), (top, "g1"))
+    via(sheet, nb_x, 4.7, bottom="met2")
+    sheet.box("met3", nb_x - 0.165, 4.5, nb_x + 0.165, upper.y["nb"] + 0.2)
+    link(sheet, nb_x, (upper, "nb"))
+    rail_x = snap(trim_x - 0.8)
+    via(sheet, rail_x, mirror_track.y["ref"])
+    sheet.box("met1", rail_x - 0.13, mirror_track.y["ref"], rail_x + 0.13, rail)
+    mirror_track.reach("ref", rail_x)
+    link(sheet, snap(mirror.x0 - 1.0), (mirror_track, "ref"), (lower, "ref"))
+    link(sheet, snap(mirror.x0 + 1.0), (mirror_track, "g1b"), (top, "g1b"))
+    tied = snap(pull.x0 - 0.5)
+    link(sheet, tied, (guides, "g1"), (mirror_track, "g1"))
+    link(sheet, snap(tied + 0.7), (guides, "g1b"), (mirror_track, "g1b"))
+    link(sheet, snap(gate_resistor.x1 + 1.4), (mirror_track, "g1"), (top, "g1"))
     link(sheet, 44.0, (lower, "vss"), (top, "vss"))
-    link(sheet, 61.4, (lower, "st"), (upper, "st"))
-    link(sheet, 62.15, (lower, "ready"), (upper, "ready"))
-    link(sheet, 63.0, (lower, "g2"), (upper, "g2"))
-    link(sheet, 67.5, (lower, "out"), (upper, "out"))
-    link(sheet, 70.0, (lower, "m"), (upper, "m"))
+    link(sheet, 46.5, (lower, "st"), (upper, "st"))
+    link(sheet, snap(clear.x0 - 1.0), (lower, "ready"), (upper, "ready"))
+    link(sheet, snap(pull.x1 + 0.9), (lower, "g2"), (upper, "g2"))
+    link(sheet, snap(pull.x1 + 1.6), (lower, "out"), (upper, "out"))
+    link(sheet, snap(inputs.x0 + 1.0), (lower, "m"), (upper, "m"))
+
+    # guard ring to vss
+    tap_ring(sheet, "p", 0, 0, width, height)
+    for x0, y0, x1, y1 in ((0, 0, width, 0.5), (0, height - 0.5, width, height),
+                           (0, 0, 0.5, height), (width - 0.5, 0, width, height)):
+        sheet.box("met1", x0, y0, x1, y1)
+    for x0, y0, x1, y1 in ((0.3, 0.06, width - 0.3, 0.23), (0.3, height - 0.23, width - 0.3, height - 0.06),
+                           (0.06, 0.3, 0.23, height - 0.3), (width - 0.23, 0.3, width - 0.06, height - 0.3)):
+        sheet.cuts("mcon", x0, y0, x1, y1, 0.17, 0.19)
 
     # pins
     for bit in range(4):
-        trim.reach(f"t{bit}", 0.2)
-        sheet.label("met2", f"t{bit}", 0.2, trim.y[f"t{bit}"])
+        guides.reach(f"t{bit}", 0.2)
+        sheet.label("met2", f"t{bit}", 0.2, guides.y[f"t{bit}"])
     for channel, net in ((lower, "ref"), (lower, "sense"), (upper, "out")):
         channel.reach(net, width - 0.2)
         sheet.label("met2", net, width - 0.2, channel.y[net])
     sheet.label("met2", "nw", width - 0.2, nw_y)
     sheet.label("met1", "vss", width / 2, 0.25)
-    for channel in (trim, lower, upper, top, well_track):
+    for channel in (delay, sinks_track, guides, mirror_track, lower, upper, top, well_track):
         channel.draw()
     write(sheet)
     return SimpleNamespace(sheet=sheet, width=width, height=height, ref=lower.y["ref"], sense=lower.y["sense"],
-                           out=upper.y["out"], nw=nw_y, trim=trim.y)
+                           out=upper.y["out"], nw=nw_y, trim={f"t{bit}": guides.y[f"t{bit}"] for bit in range(4)})
 
 
 def bridge_half(sheet, middle):

@@ -575,6 +575,7 @@ def comparator():
     diode_fingers = 13          # xmd1
     shift_fingers = 5           # xmf
     line_length = 0.7           # xmd1 and xmf
+    input_length = 0.7          # xmi1
     discharge_fingers = 3       # xmt4, 4 um each
     discharge_length = 2
     hold_cap = 1.4              # xct1 and xct2, width and length
@@ -743,14 +744,14 @@ def comparator():
     lift = mosfet(sheet, 44.1, row_s, "p", 1, 3, lvt=True, bar="top")
     clear = mosfet(sheet, snap(pull.x0 - 1.23), row_s, "p", 1, 0.35, lvt=True, bar="top")
     sheet.box("psdm", left - 0.125, row_p - 0.125, pull.x1 + 0.125, row_p + 4.125)
-    sheet.box("lvtn", clear.x0 - 0.18, clear.y0 - 0.18, pull.x0 + 0.5, clear.y1 + 0.18)
+    sheet.box("lvtn", pull.x0 - 1.41, row_s - 0.18, pull.x0 + 0.5, row_s + 1.18)
 
     # input pair in the selected well nw, 2 um inside its edge: xmi1 on bottom bars, xmd2 on the second top
     # level so that its bar can pass the dummy pads, a a a b a a a by pairs
     sides, lengths = [], []
     for kind in "aaabaaa":
         sides += [("bottom", 0) if kind == "a" else ("top", 1)] * 2
-        lengths += [line_length if kind == "a" else 0.35] * 2
+        lengths += [input_length if kind == "a" else 0.35] * 2
     inputs = mosfet(sheet, snap(pull.x1 + 5.27), row_p, "p", 14, lengths, nf=14, lvt=True, dummies=1, bar=sides)
     nw_y = snap(row_p - 0.3)
     for x_tap in (snap(inputs.x0 - 1.2), snap(inputs.x1 + 0.27)):
@@ -760,17 +761,17 @@ def comparator():
     well_right = snap(inputs.x1 + 2.0)
     sheet.box("nwell", inputs.x0 - 2.0, row_p - 2.0, well_right, inputs.y1 + 2.0)
 
-    width = snap(max(sinks.x1 + 1.3, well_right + 1.0))
+    width = snap(max(sinks.x1 + 1.3, well_right + 1.0, 3.1 + shift_resistor + 4.6))
     height = snap(34.6 + shift + 0.5)
 
     # wells: the band, the ref well over the p row with the xct2 notch, kept 1.27 um from nw
     ref_right = snap(pull.x1 + 2.0)
     notch = (snap(cap_low.x0 - 0.34), snap(cap_low.x1 + 0.34))
-    sheet.box("nwell", left - 0.2, band_p - 0.18, notch[0], well_top + 0.23)
+    sheet.box("nwell", left - 0.2, band_p - 0.18, notch[0], pair_devices.y1 + 0.18)
+    sheet.box("nwell", notch[0], snap(cap_low.y1 + 0.34), notch[1], pair_devices.y1 + 0.18)
     sheet.box("nwell", notch[1], band_p - 0.18, snap(last + 2.45), well_top)
     tap(sheet, "n", snap(last + 1.65), snap(well_top - 0.63), snap(last + 2.25), snap(well_top - 0.34))
     via(sheet, snap(last + 1.95), snap(well_top - 0.485), bottom="li")
-    sheet.box("nwell", left - 0.2, snap(cap_low.y1 + 0.34), ref_right, pair_devices.y1 + 0.18)
     sheet.box("nwell", notch[1], band_p - 0.18, ref_right, pair_devices.y1 + 0.18)
     tap(sheet, "n", snap(trim_x + pitch), switch_tap - 0.145, snap(ref_right - 0.5), switch_tap + 0.145)
     for index in range(1, units, 5):
@@ -919,7 +920,7 @@ def comparator():
     link(sheet, snap(gate_resistor.x1 + 1.4), (mirror_track, "g1"), (top, "g1"))
     link(sheet, 44.0, (lower, "vss"), (top, "vss"))
     link(sheet, 46.5, (lower, "st"), (upper, "st"))
-    link(sheet, snap(clear.x0 - 1.0), (lower, "ready"), (upper, "ready"))
+    link(sheet, snap(pull.x0 - 2.23), (lower, "ready"), (upper, "ready"))
     link(sheet, snap(pull.x1 + 0.9), (lower, "g2"), (upper, "g2"))
     link(sheet, snap(pull.x1 + 1.6), (lower, "out"), (upper, "out"))
     link(sheet, snap(inputs.x0 + 1.0), (lower, "m"), (upper, "m"))

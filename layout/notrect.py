@@ -601,7 +601,6 @@ def comparator():
     shift = row_p - 8.5
 
     # delay and gate logic in the band at the left, trim units after them
-    discharge_top = snap(sink_y - 0.1 + 4)
     pitch = 2.2
     delay = Channel(sheet, {"out": 1.7, "nb": 1.7, "outb": 2.2, "pb": 2.2, "opened": 2.7, "st": 2.7, "arm": 3.2,
                             "armed": 3.7, "dn": 4.2, "disarmed": 4.7})

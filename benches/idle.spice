@@ -41,6 +41,9 @@ vstopd8 piezod8 driven8 sin(0 {vpk} 2.1meg 5u)
 rpiezod8 piezod8 ac1_d8 1.65k
 
 * a transient, since a failed operating point can leave the bias dead unnoticed
+* Trapezoidal integration rings undamped on the buffers once the drive stops at an early code, which
+* reads as +-300 uA on the supply and slows the run; gear integration damps it.
+.option method=gear
 .tran 10n 20u
 .meas tran i_code0 avg i(vsup0) from=15u to=20u
 .meas tran i_code15 avg i(vsup15) from=15u to=20u

@@ -550,20 +550,27 @@ def join(sheet, first, second):
 
 def place_mirror(diodes, shifts):
     """drain strip nets of a diode and shift mirror on one diffusion with shared drains: the end strips serve one
-    finger each, the inner ones two; picks the arrangement whose shift fingers sit closest to the middle"""
+    finger each, the inner ones two; picks the arrangement whose shift fingers sit closest to the middle, then
+    in the shortest runs, then spread over the row as the diode fingers are"""
     fingers = diodes + shifts
     drains = list(range(0, fingers + 1, 2))
     served = {s: [f for f in (s, s + 1) if 1 <= f <= fingers] for s in drains}
     best = None
     middle = (fingers + 1) / 2
+
+    def moment(group):
+        return sum((f - middle) ** 2 for f in group) / len(group)
+
     for count in range(1, len(drains) + 1):
         for choice in itertools.combinations(drains, count):
             taken = [f for s in choice for f in served[s]]
             if len(taken) != shifts:
                 continue
             offset = abs(sum(taken) / len(taken) - middle)
-            spread = -min((b - a for a, b in zip(taken, taken[1:])), default=0)
-            key = (round(offset, 6), spread)
+            run = max(len(list(group)) for _, group in itertools.groupby(f - i for i, f in enumerate(taken)))
+            rest = [f for f in range(1, fingers + 1) if f not in taken]
+            spread = abs(moment(taken) - moment(rest))
+            key = (round(offset, 6), run, round(spread, 6))
             if best is None or key < best[0]:
                 best = (key, set(choice))
     if best is None:
@@ -577,13 +584,13 @@ def comparator():
 
     # sizes that may still move; every placement below follows from them
     diode_fingers = 13          # xmd1
-    shift_fingers = 5           # xmf
+    shift_fingers = 6           # xmf
     line_length = 0.7           # xmd1 and xmf
     input_length = 0.7          # xmi1
-    discharge_fingers = 3       # xmt4, 4 um each
+    discharge_fingers = 5       # xmt4, 4 um each
     discharge_length = 2
     hold_cap = 1.4              # xct1 and xct2, width and length
-    shift_resistor = 72         # xr1
+    shift_resistor = 76         # xr1
     bias_resistor_length = 42   # xrb
     units, gated = 22, 15
     left = 1.0
@@ -655,6 +662,14 @@ def comparator():
     sheet.box("met1", charge.p.strips[1].xc - 0.13, band_p + 0.03, ch.xc + 0.13, band_p + 0.33)
     lead(sheet, delay, "pb", source.bars[0], snap(source.x1 + 0.3))
 
+    # xmt11 and xmt10 over the last window of xmt4: arm | opened | rs | disarmed | ref
+    assert discharge_fingers > 3, "xmt10 and xmt11 need a free window over xmt4"
+    x = snap(hold.strips[-2].xc + 1.15)
+    restore = mosfet(sheet, x, band_p, "p", 0.84, 0.15, nf=2, bar=[("bottom", 0), ("bottom", 1)])
+    drop(sheet, delay, "arm", restore.strips[0])
+    lead(sheet, delay, "opened", restore.bars[0], snap(x - 0.3))
+    lead(sheet, delay, "disarmed", restore.bars[1], snap(x - 0.7))
+
     sheet.box("psdm", hold.x0 - 0.125, band_p - 0.125, source.x1 + 0.125, band_p + 0.545)
 
     # xmt5, then the hold capacitors on arm
@@ -725,7 +740,7 @@ def comparator():
     tap(sheet, "n", left, rail - 0.145, snap(trim_x - 0.5), rail + 0.145)
     via_stack(sheet, left, rail - 0.2, snap(trim_x - 0.5), rail + 0.2, bottom="li", top="met1")
     for strip in (cells["a"].p.strips[0], cells["b"].p.strips[0], cells["e"].p.strips[0], slow.p.strips[0],
-                  supply, *cap_high.strips, *[s for cell in bits for s in cell.p.strips[0:3:2]]):
+                  supply, restore.strips[2], *cap_high.strips, *[s for cell in bits for s in cell.p.strips[0:3:2]]):
         tooth(sheet, strip, rail)
 
     # p row in the ref well: self-bias pair (xmb1 xmb2 xmb2 xmb1), gate line mirror (xmd1 and xmf interleaved)
@@ -916,7 +931,8 @@ def comparator():
     sheet.box("met1", rail_x - 0.13, mirror_track.y["ref"], rail_x + 0.13, rail)
     mirror_track.reach("ref", rail_x)
     link(sheet, snap(mirror.x0 - 1.0), (mirror_track, "ref"), (lower, "ref"))
-    link(sheet, snap(mirror.x0 + 1.0), (mirror_track, "g1b"), (top, "g1b"))
+    # keep the g1b riser half a micron in: the start-up risers at 44 and 46.5 stay put while the mirror moves
+    link(sheet, snap(mirror.x0 + 0.5), (mirror_track, "g1b"), (top, "g1b"))
     tied = snap(pull.x0 - 0.5)
     link(sheet, tied, (guides, "g1"), (mirror_track, "g1"))
     link(sheet, snap(tied + 0.7), (guides, "g1b"), (mirror_track, "g1b"))

@@ -98,7 +98,7 @@ xmpo_5 out g2 ref ref sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.261 as=0.261
 * While out is low the bias charges arm. The legs are armed once arm passes the first inverter, a blanking
 * time after turn-on. When out rises the discharge is limited by a bias mirror, so the legs stay armed for
 * a short hold and an early turn-off closes again at the armed threshold. st clears arm at power-up.
-xmta outb out ref ref sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ trip point as high as the buffer's, so the hold starts once the switch opens
+xmta outb out ref ref sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ trip point as high as the buffer's, so the hold starts once the switch opens
 xmtb outb out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmtc opened outb ref ref sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmtd opened outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -113,8 +113,8 @@ xmt4_3 dn nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=
 xmt4_4 dn nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
 xmt4_5 dn nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
 xmt5 arm st vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ disarmed under the start-up latch
-xct1 ref arm ref ref sky130_fd_pr__pfet_01v8 w=1.4 l=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38   $ inverted while arm is low
-xct2 vss arm vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38   $ inverted while arm is high, the pair keeps the capacitance even
+xct1 ref arm ref ref sky130_fd_pr__pfet_01v8 w=0.9 l=0.9 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ inverted while arm is low
+xct2 vss arm vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.9 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ inverted while arm is high, the pair keeps the capacitance even
 xmt6 disarmed arm ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, since arm passes slowly
 xmt7 disarmed arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmt8 armed disarmed ref ref sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

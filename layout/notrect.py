@@ -589,7 +589,7 @@ def comparator():
     input_length = 0.7          # xmi1
     discharge_fingers = 5       # xmt4, 4 um each
     discharge_length = 2
-    hold_cap = 1.4              # xct1 and xct2, width and length
+    hold_cap = 0.9              # xct1 and xct2, width and length
     shift_resistor = 76         # xr1
     bias_resistor_length = 42   # xrb
     units, gated = 22, 15
@@ -632,7 +632,7 @@ def comparator():
 
     # inverter chain: out -> outb -> opened, arm -> disarmed -> armed
     cells = {}
-    for name, x, n, p, gate, output in (("a", windows[0], (0.42, 0.15, False), (2, 0.15, False), "out", "outb"),
+    for name, x, n, p, gate, output in (("a", windows[0], (0.42, 0.15, False), (3, 0.15, False), "out", "outb"),
                                         ("b", windows[1], (0.42, 0.15, False), (0.84, 0.15, False), "outb", "opened"),
                                         ("e", windows[2], (0.42, 0.15, False), (0.84, 0.15, False), "disarmed", "armed")):
         cell = pair(sheet, x, band, n, p)

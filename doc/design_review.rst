@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by readings that each hunted one kind of failure, and was
 changed where a failing case was shown. A second reading of the plan and the specification found four more cases
 (R1 to R4), which were taken into the first circuit. The first cut was then reviewed as netlists, testbenches
-and waveforms (R5 to R9), and the plan of work for the drawn macro once more (P1 to P6). This table keeps each case, what was done about it, and the
+and waveforms (R5 to R9), and the plan of work for the drawn macro once more (P1 to P6). The drawn macro was
+reviewed as netlists, layout and waveforms (D1 to D7), and the change of the comparator that answered it once more
+(E1 to E7). This table keeps each case, what was done about it, and the
 test or run that covers it. Where the covering part is not built yet, the row says which part brings it, and the
 case stands in ``signoff/pending``.
 
@@ -192,3 +194,101 @@ case stands in ``signoff/pending``.
      - A capacitor of about 1.1 pF from the selected well to vss in each comparator (ten nfet fingers of
        3.4/4 um under the resistors).
      - ``turn_on_delay`` and ``turn_on_once`` on the macro's extraction
+   * - D1
+     - high
+     - One threshold served turn-on and turn-off. The gates glitched off at the start of conduction at fast_hot,
+       each gate fell three times a cycle at ss, 70 C, low drive (VCE 87.05%), and the turn-on delay at the held
+       codes reached 3.5 ns.
+     - Closed. The comparator turns on at a fixed turn-on threshold V_on, seven unit currents below code 0, and arms
+       the trimmed turn-off threshold a blanking time after out falls (xmt1 to xmt11, the four gated bits). A switch
+       that closes again while armed restores the armed state at once.
+     - ``turn_on_once``, ``turn_on_every_cycle``, ``gate_open_margin`` and ``blanking_time`` at five corners;
+       ``turn_on_delay`` over 30 samples (README, run S1)
+   * - D2
+     - high
+     - The crossings ss, 70 C, 3.78 V and ff, 0 C, 4.62 V missed VCE and reverse charge, and CI did not run them;
+       nothing bounded the move of the held code from 27 C to the corner.
+     - slow_hot and fast_cold are corners of the lock. The move of the turn-off lateness from the trim's
+       condition to the corner is an own row at codes 0 and 13, and the rectifier's held turn-off has rows at
+       every corner.
+     - ``pce_crossing``, ``vce_crossing``, ``reverse_charge_crossing``, ``turn_off_move_late``,
+       ``turn_off_move_early``, ``held_turn_off_late``, ``held_turn_off_in_time``; open where
+       ``signoff/pending`` lists them
+   * - D3
+     - medium
+     - The finger-by-finger comparator drew 22 + 10 uA in operation at slow_cold and cost 6 PCE points.
+     - xmn1 removed, so the units alone feed xmd1 and xmf, and the pull-up at 5 x 1.8/0.35 um with the pull-down
+       at four times its mirror. The rectifier testbench prints each comparator's supply current from ref and
+       from sense.
+     - ``pce_typ_stretch``, ``i_comp_a_ref_ua`` and the other printed currents (README, run S1)
+   * - D4
+     - medium
+     - The review's CI run took 144 CPU-minutes, and two corners and the model add about 58.
+     - Settled runs precharged at 0.375 vpk, the settled run at code 0 only on the nominal part, the parallel
+       units of each trim bit merged in the simulated netlist. The tally is in the README.
+     - README CPU table; open while it exceeds the budget
+   * - D5
+     - high
+     - The drawn contact resistance of the switches sat outside the plates where the comparator senses.
+     - ``layout/notrect.py`` writes each power device's drain and source resistance, and ``layout/fingers.py``
+       places it between the channel and the plates in the simulated netlist. ``notrect_routes`` keeps the pin
+       straps alone, and the switch testbench places the same contacts (doc/routes.rst).
+     - ``ron_total``; switch and rectifier testbenches before and after in the README
+   * - D6
+     - medium to low
+     - The comparator's input devices and xmpo sat at their well's edge, xmpo had no dummies, and the tap row
+       under the well capacitor reached vss through li alone. The bridge's tap ring and gate bars had the same
+       kind of fault.
+     - Comparator part closed: about 2 um of well round xmi1, xmd2 and xmpo, dummies at both ends of xmpo, mcons
+       and a met1 rail on the tap row. The bridge's licon columns, tap ring and gate straps are not done yet.
+     - DRC and LVS of the macro in ``signoff/notrect_macro.toml``; bridge part in ``signoff/pending``
+   * - D7
+     - medium
+     - Set-up, plots and documents did not serve a new user (no pytest in a fresh shell, a fixed kit path, a plot
+       of the first-cut comparator, run names that clash with review cases).
+     - Not done yet. This session's runs are named S1 and S2 so that they cannot be taken for review cases.
+     - ``signoff/pending`` (``documents``)
+   * - E1
+     - high
+     - With the legs disarmed as soon as out rises, a switch that opens just after zero current still has its
+       terminal above V_on and closes again for another blanking time.
+     - The legs stay armed for a hold after the switch opens. The hold starts from an inverter on out whose
+       trip point lies above the buffer's, and a mirror of the bias sets its discharge.
+     - ``arming_hold`` at five corners
+   * - E2
+     - high
+     - A shallow V_on near the held codes slows the turn-on and lets the start of conduction reach it.
+     - V_on lies seven unit currents below code 0, -45 mV at slow_cold and -87 mV at fast_hot on the extraction.
+     - ``turn_on_delay`` and ``gate_open_margin`` over 30 samples
+   * - E3
+     - high
+     - The held code's window assumed 3.5 ns a step and two later steps.
+     - One later step (``TRIM_LATER_STEPS = 1``); the end code of the coverage rows is 13, and the moves from the
+       trim's condition to the corner are rows of their own.
+     - ``end_code_in_time``, ``turn_off_move_late``, ``turn_off_move_early``
+   * - E4
+     - medium
+     - The rectifier testbench matched the lateness to the first turn-off, so a glitch read as an early held code.
+     - The lateness is taken from the last turn-off of each conduction, and the gate's highest level in each
+       conduction is printed.
+     - ``tests/test_measure.py`` conduction cases; ``gate_high_max_v``
+   * - E5
+     - medium
+     - A first-order arming lag in the model would disarm 37 to 53 ns after out rises.
+     - Belongs to the model, which is not built yet.
+     - ``signoff/pending`` (``model``)
+   * - E6
+     - low
+     - A delay from the bias and a capacitor spreads by more than 2.1 over the corners.
+     - The window is 40 to 120 ns. The blanking capacitors are 0.9 x 0.9 um gate capacitors to ref and to vss,
+       so that the capacitance stays even while arm charges.
+     - ``blanking_time`` at five corners
+   * - E7
+     - high
+     - After the drive stops, a switch at code 0 stayed on backwards and the macro drew about 1 mA, which the
+       idle testbench did not reach from its operating point.
+     - Code 0 lies above the level that a switch left on backwards gives the comparator at every corner (about -36
+       mV at fast_hot against -42 mV), so the armed threshold opens it. The idle testbench also starts after 5 us
+       of drive at codes 0, 15 and 8, on gear integration.
+     - ``iq``, ``iq_after_drive`` at five corners, ``iq_macro``
+

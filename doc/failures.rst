@@ -412,3 +412,95 @@ delay at code 0 rose from 2.44 to 2.54 ns at slow_cold, 2 of 30 samples past the
 stands in ``signoff/pending``. A helper inverter of its own instead of xm1b and xm4b gave 2.50 ns, 1 of 30 over,
 on the schematic, and is not drawn. The planted fault ``startup_clamps_removed`` removes the kick xms3 and the
 clamps xms4 and xms5, because either alone covers for the other.
+
+Armed state lost to chatter at the end of conduction
+----------------------------------------------------
+
+On the first blanking comparator the half-bridge testbench at tt on the schematic gave codes 6 and up a last
+turn-off about 41 ns after zero current (``signoff sim build/design/sch.toml halfbridge --corner tt``, a design copy
+of the configuration on the schematic). Code 6 opened 2.5 ns early, closed again, opened at zero current, closed
+again and then stayed on until 248 ns.
+
+Cause: each reclosure during the hold only charged arm at the bias current, so the open spells of the chatter
+around zero current added up past the hold. The legs disarmed, and the last closure started a whole blanking time.
+
+Fix: a series pair of PMOS (xmt10, xmt11) pulls arm to ref while the legs are armed and the switch is closed, so
+every reclosure within the hold restores the armed state. The same run then gave codes 5 to 7 a last turn-off
+1.3 to 1.8 ns before zero current, as the chatter of an early code ends, and codes 0 to 4 17 to 2.4 ns late.
+
+Hold started before the switch opened
+-------------------------------------
+
+The comparator testbench gave thresholds that were not monotonic in code at fast_hot, on the schematic and on the
+extraction (code 6 below code 5, code 12 below code 11; ``signoff sim signoff/notrect.toml comparator --corner
+fast_hot``). On the slow ramp the gate rose, fell 1 ns later and chattered.
+
+Cause: the inverter that starts the hold (xmta, xmtb) tripped below the buffer. On a slow ramp the hold ran out
+and the legs disarmed while out was still below the buffer's trip point, so the threshold fell to V_on and the
+switch never opened on the first approach.
+
+Fix: xmta is 3 um wide, which puts its trip point above the buffer's. The thresholds are monotonic at every corner
+(step spread 1.27 at fast_hot on the extraction).
+
+Supply current ringing after the drive stops
+--------------------------------------------
+
+The idle testbench with the burst at code 15 ran for over nine minutes at fast_hot and read a supply current that
+changed sign from one time point to the next, between +273 and -312 uA.
+
+Cause: trapezoidal integration rings undamped on the buffers' nodes once the drive stops at an early code. Nothing
+in the circuit oscillates: with gear integration the same run settles at 20.1 uA and both gates rest at VREC.
+
+Fix: the idle testbench sets ``method=gear``.
+
+Blanking time on the extraction
+-------------------------------
+
+The first drawn version of the blanking delay gave 121.8 ns at tt on the extraction against 77.4 ns on the
+schematic, past the 120 ns of the own row, because the wiring of arm nearly doubled its capacitance.
+
+Fix: the gate capacitors on arm are 0.9 x 0.9 um instead of 1.4 x 1.4 um. The extraction gives 80 ns at tt, 99.6 ns
+at slow_cold and 68 ns at fast_hot.
+
+Code 0 between the idle hazard and the late margin
+--------------------------------------------------
+
+A switch left on backwards after the drive stops gives its comparator -I R, about -44 mV at tt, -61 mV at
+slow_cold and -42 mV at fast_hot with the contacts of design review D5 (a DC run of the switch, the 1.65 kOhm
+source and MN2 at the corner's VREC). Code 0 must lie above that for the armed threshold to open the switch (E7),
+and low enough to turn off after zero current at 3 sigma (``code0_late_3sigma``). Code 0 of the first blanking
+comparator lay at -37 mV at tt and -58 mV at fast_hot.
+
+Cause: code 0 spread by 32 mV from ss to ff at equal temperature, because the pair's own threshold (xmi1 at
+0.35 um against xmd1 at 0.7 um) moved with the process, and the step is larger at ff.
+
+Fix: xmd1, xmf and xmi1 at one length (0.7 um) cut the spread from ss to ff to about 22 mV, and xmf at 6 of 19
+shares puts code 0 at -14 mV at slow_cold, -25 mV at tt and -36 mV at fast_hot (schematic, comparator testbench).
+The margin left at fast_hot is about 6 mV, and at slow_cold ``code0_late`` holds over 30 samples on the schematic
+with its 3 sigma bound near zero (``signoff sim build/design/sch2.toml halfbridge --corner slow_cold --samples
+30``, before xr1 was lengthened from 72 to 76 um for that bound).
+
+Simulation time of the gated legs
+---------------------------------
+
+A trim evaluation of the blanking comparator on the schematic took 50.6 s against 24.4 s for the single-threshold
+comparator (30 cycles, tt, one process alone). Most of the difference is the 22 unit legs of each comparator.
+
+Fix: ``layout/fingers.py`` writes the parallel units of each trim bit as one leg with ``m`` and ``mult``, as it
+does for parallel fingers, which took the evaluation to about 32 s. The rest is the blanking delay and the gating
+logic.
+
+Trim held an early code on a flat top
+-------------------------------------
+
+In run S1 the rectifier testbench at tt, sample 3, held code 9 on comparator A. That switch turned on three times a
+cycle and VCE was 90.81%, just inside the specification's 90%. The other eight samples and every nominal corner
+held codes 2 to 4 with one turn-on a cycle.
+
+Cause: with the armed turn-off an early code chatters only until the current reaches zero, because a switch that
+closes again within the hold is restored at the armed threshold, and then stays open. It costs little VREC, so
+the mean VREC no longer falls clearly past the best code. Comparator A of that sample read 1624.66 mV at code 5,
+1621.66 mV at code 9, 1625.15 mV at code 10 and 1624.53 mV at code 11, and the search kept code 10.
+
+Fix: not made. The case stands in ``signoff/pending`` (``trim_early_code``). Either the search must find the
+early-side edge, where the turn-ons a cycle rise, from VREC alone, or an early code must cost more VREC.

@@ -13,8 +13,8 @@ PERIOD = 1 / FREQUENCY
 SOURCE_OHM = 1.65e3
 LOAD_OHM = 2.4e3
 STORE_F = 10e-9
-# close to the settled VREC at every corner (0.37 to 0.38 vpk), so the settled runs need fewer cycles
-PRECHARGE_RATIO = 0.375
+# close to the settled VREC at every corner (0.382 to 0.387 vpk), so the settled runs need fewer cycles
+PRECHARGE_RATIO = 0.385
 # the trim keeps its own start, since its reading on the flat top of VREC against code moves with it
 TRIM_PRECHARGE_RATIO = 0.39
 

@@ -11,8 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from notrect.crossings import FIGURE
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ("tt", "slow_cold", "fast_hot")
-PREDICTION_CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot", "fast_cold")
+CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot", "fast_cold")
+PREDICTION_CORNERS = CORNERS
 # the half-bridge testbench stands for the rectifier's held turn-off within this bound
 PREDICTION_BOUND_NS = 1.0
 # signoff names a netlist given in the configuration "configured": here the macro's own extraction and, for the
@@ -64,13 +64,13 @@ def cell(entries, corner):
 def results_table(run):
     table, views = values(run)
     lines = [
-        "| Row | Limit | Unit | tt | slow_cold | fast_hot | From |",
-        "|---|---|---|---|---|---|---|",
+        "| Row | Limit | Unit | " + " | ".join(CORNERS) + " | From |",
+        "|---" * (len(CORNERS) + 4) + "|",
     ]
     for name, (bound, unit) in limits().items():
         entries = table.get(name)
         if not entries:
-            lines.append(f"| {name} | {bound} | {unit} | not measured | | | |")
+            lines.append(f"| {name} | {bound} | {unit} | not measured" + " |" * (len(CORNERS) + 1))
             continue
         cells = " | ".join(cell(entries, corner) for corner in CORNERS)
         lines.append(f"| {name} | {bound} | {unit} | {cells} | {', '.join(sorted(views[name]))} |")

@@ -77,7 +77,9 @@ latch.
 Every figure below is from the drawn layout, from run S1: `make signoff` in the working tree at commit c775cb8 on
 2026-12-23, on 8 cores shared with two design runs, 48 minutes. It ended in `SIGNOFF FAIL` for notrect.toml, because
 the rows that fail stood in `signoff/pending` only after the run, and it stopped before notrect_macro.toml, which
-ran on its own afterwards. "extracted" means the macro's own extraction for the rows of the idle, halfbridge,
+ran on its own afterwards. There DRC, LVS, PEX and the layout fault passed, and iq_macro read 12.7 uA at tt and
+9.4 uA at slow_cold, while its run at fast_hot passed the 10-minute time-out of a plain deck three times over with
+the machine fully loaded. The idle testbench now has 30 minutes in both configurations. "extracted" means the macro's own extraction for the rows of the idle, halfbridge,
 rectifier and startup testbenches, and the leaves' extractions for the rows of the switch, comparator and
 bias_start testbenches (see Layout). The table is made by `make results` (`notrect/results.py`) from that run's
 `build/signoff/notrect/spec/values.csv`. Rows with mismatch are judged on their fixed-seed samples alone, so their

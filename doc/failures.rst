@@ -504,3 +504,18 @@ the mean VREC no longer falls clearly past the best code. Comparator A of that s
 
 Fix: not made. The case stands in ``signoff/pending`` (``trim_early_code``). Either the search must find the
 early-side edge, where the turn-ons a cycle rise, from VREC alone, or an early code must cost more VREC.
+
+Idle testbench past its time-out
+--------------------------------
+
+The CI run of the blanking comparator failed on notrect_macro.toml, because the idle testbench at fast_hot had not
+finished after 30 minutes on the extraction with every finger on its own. In notrect.toml the same deck took 748 s
+at fast_cold.
+
+Cause: the deck ran five macros in one transient. They share every time step, so the chatter of the burst at code
+15 set the step of all five. Run one at a time at fast_cold, the five cases took 2.9, 3.0, 11.6, 35.4 and 13.7 s.
+
+Fix: the deck runs one macro through the five cases in turn from its control section, with the codes and the drive
+switched by controlled sources. It reads the same currents (15.617 uA at fast_cold) in 84 s, and 4.4 minutes at
+fast_hot on the extraction with single fingers (``signoff sim signoff/notrect.toml idle --corner fast_cold`` and
+``signoff sim signoff/notrect_macro.toml idle --corner fast_hot``).

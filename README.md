@@ -79,7 +79,7 @@ Every figure below is from the drawn layout, from run S1: `make signoff` in the 
 the rows that fail stood in `signoff/pending` only after the run, and it stopped before notrect_macro.toml, which
 ran on its own afterwards. There DRC, LVS, PEX and the layout fault passed, and iq_macro read 12.7 uA at tt and
 9.4 uA at slow_cold, while its run at fast_hot passed the 10-minute time-out of a plain deck three times over with
-the machine fully loaded. The idle testbench now has 30 minutes in both configurations. "extracted" means the macro's own extraction for the rows of the idle, halfbridge,
+the machine fully loaded. The idle testbench now runs its five cases one after another on one macro (see CPU time). "extracted" means the macro's own extraction for the rows of the idle, halfbridge,
 rectifier and startup testbenches, and the leaves' extractions for the rows of the switch, comparator and
 bias_start testbenches (see Layout). The table is made by `make results` (`notrect/results.py`) from that run's
 `build/signoff/notrect/spec/values.csv`. Rows with mismatch are judged on their fixed-seed samples alone, so their
@@ -244,19 +244,20 @@ transistors from 530 to 207 instances.
 In the run folders of R5 the rectifier testbench's cells.spice includes build/simulated/notrect.spice, and its decks
 include no circuits/notrect.spice.
 
-The merging was compared on the rectifier testbench at tt, nominal, on an earlier centring of the same drawn
-comparator (`signoff sim --samples 0 signoff/notrect.toml rectifier --corner tt`, with the cell's netlist set to
-build/extracted/notrect.spice and to build/simulated/notrect.spice):
+The merging was compared on the final drawn comparator at slow_hot, where VCE is tightest, with one settled run at
+codes 4/4 (the codes that the nominal part holds there in run S1) on each netlist: build/simulated/notrect.spice,
+and the macro's extraction with every finger and trim unit on its own and the same contacts placed
+(`Bench.settled(4, 4, supply=True)` of notrect/rectifier.py, precharged at 0.385 vpk). Both settled after 40 cycles.
 
-| Figure | Fingers one by one | Fingers merged |
+| Figure | Fingers one by one | Fingers and units merged |
 |---|---|---|
-| held codes | 8 / 6 | 8 / 6 |
-| VREC (V) | 1.5704 | 1.5703 |
-| PCE (%) | 82.623 | 82.627 |
-| reverse charge (%) | 0.1992 | 0.1992 |
-| VCE (%) | 89.67 | 90.29 |
-| most turn-ons a cycle | 3 | 3 |
-| CPU (s) | 1185 | 496 |
+| VREC (V) | 1.45611 | 1.45613 |
+| PCE (%) | 87.775 | 87.780 |
+| VCE (%) | 92.841 | 92.836 |
+| reverse charge (%) | 0.3319 | 0.3313 |
+| turn-off lateness (ns) | 3.857 to 4.078 | 3.841 to 4.082 |
+| turn-ons a cycle | 1 | 1 |
+| comparator A supply, ref / sense (uA) | 13.77 / 8.61 | 13.76 / 8.60 |
 
 The contacts were moved inside the macro on the single-threshold comparator of run R5, with everything else
 unchanged (`signoff sim signoff/notrect.toml switch --corner slow_cold` and `--corner tt`, and `signoff sim
@@ -327,6 +328,10 @@ two more runs beside the eight of the sign-off run for most of it, so these figu
 CI's 120 minutes (`cpu_budget` in `signoff/pending`). A trim evaluation of the blanking comparator costs about 1.3
 times one of the single-threshold comparator, after the parallel units of each trim bit are merged in the simulated
 netlist (doc/failures.rst). The idle testbench's bursts at code 15 chatter for 5 us and need gear integration.
+It ran five macros in one transient in run S1. It now runs one macro through the five cases in turn, which gave the
+same figures to 0.001 uA at fast_cold in 84 s instead of 748 s, and 4.4 minutes at fast_hot on the extraction with
+every finger on its own, which had passed 30 minutes before (`signoff sim signoff/notrect.toml idle --corner
+fast_cold` and `signoff sim signoff/notrect_macro.toml idle --corner fast_hot`).
 A rectifier run is one settled run at code 0 on the nominal part alone, 11 to 12 trim evaluations of 30 cycles and
 one settled run at the held codes.
 

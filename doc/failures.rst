@@ -519,3 +519,27 @@ Fix: the deck runs one macro through the five cases in turn from its control sec
 switched by controlled sources. It reads the same currents (15.617 uA at fast_cold) in 84 s, and 4.4 minutes at
 fast_hot on the extraction with single fingers (``signoff sim signoff/notrect.toml idle --corner fast_cold`` and
 ``signoff sim signoff/notrect_macro.toml idle --corner fast_hot``).
+
+CPU time over the budget
+------------------------
+
+The whole sign-off spent 315 CPU-minutes in run S1 against the 170 that a 2-core machine can spend in CI. The
+rectifier and startup testbenches hold 200 of them, and in both the trim's 10 to 13 evaluations of 30 cycles take
+about three quarters of a run. A trim evaluation takes 26 s at tt (its deck from the rectifier testbench at codes
+0/0, run by ngspice alone on build/simulated/notrect.spice, as are the figures of attempt 4), of which about two thirds is the evaluation of
+the 207 transistors, each with the kit's body-resistance network, at about 490 time points a cycle that the 1 ns
+step limit sets.
+
+Attempts, each on figures that must not move:
+
+1. Settled runs precharged at 0.385 vpk: 80 instead of 130 cycles at tt, figures unchanged (README, CPU time).
+2. The parallel units of each trim bit merged in the simulated netlist: a trim evaluation 50.6 s to about 32 s, and
+   the same figures within 0.005 PCE points at slow_hot (README, Layout).
+3. The idle testbench runs its five cases one after another: 748 s to 84 s at fast_cold, same figures.
+4. A step limit of 2 ns instead of 1 ns: a trim evaluation 26.2 s to 18.9 s, but the readings moved by 0.3 to 0.7
+   mV at codes 0 to 5 and by 2.7 to 4.7 mV at codes 10 and 15, against the trim's 0.3 mV window. Not kept.
+   KLU as the linear solver saved 7% and moved a reading by 0.1 mV; device bypass saved 14% and moved it by up to
+   2.4 mV. Neither was kept.
+
+The rest is set by the plan's procedures: the trim window of 30 cycles, a trim in every rectifier and startup run,
+and 155 half-bridge runs. The item stands in ``signoff/pending`` (``cpu_budget``).

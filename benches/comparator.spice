@@ -11,12 +11,15 @@ vmeter ref refpin 0
 * Sense through the piezo source resistance and the terminal capacitance: on at 1.05 us, the turn-off
 * threshold on a slow falling ramp, the turn-on threshold on a slow rising ramp from the disarmed state,
 * then a falling ramp at the rectifier's slope for the turn-off delay.
+* The legs disarm only once the terminal falls below half of ref, so after each turn-off sense falls to 0 at
+* the rectifier's 50 mV/ns, as after the end of a conduction, and the hold is timed from that crossing.
+.param fall={(vop-0.06)/50e6}
 vsense drive 0 pwl(
 + 0 0 1u 0
 + 1.05u {vop+0.12} 2u {vop+0.12}
-+ 5u {vop-0.06} 5.2u {vop-0.16} 6u {vop-0.16}
++ 5u {vop-0.06} 5.2u {vop-0.16} {5.2e-6+fall} 0 5.6u 0 6u {vop-0.16}
 + 10.667u {vop+0.12} 11.2u {vop+0.12}
-+ 11.3385u {vop-0.06} 12u {vop-0.06})
++ 11.3385u {vop-0.06} 11.4u {vop-0.06} {11.4e-6+fall} 0 12u 0)
 rsense drive sense 1.65k
 csense sense 0 1p
 
@@ -38,7 +41,7 @@ xbuffer out gate refpin 0 notrect_buffer
 * thresholds of every code; turn-on threshold, blanking, hold and delays at codes 0 and 15
 .control
 set num_threads=1
-save v(diff) v(gate) v(supply) i(vmeter) v(out) v(xcomp.armed)
+save v(diff) v(gate) v(supply) i(vmeter) v(out) v(sense) v(xcomp.armed)
 op
 setplot const
 let supplyv = op1.v(supply)
@@ -86,18 +89,21 @@ while code < 16
   end
 
   if whole = 1
-    * blanking time from the turn-on at 1.05 us, hold from the turn-off at the rectifier's slope
+    * blanking time from the turn-on at 1.05 us, hold from the terminal falling through half of ref after the
+    * turn-off at the rectifier's slope
     let t_fall = -1
     let t_arm = -1
     let t_rise = -1
+    let t_fallen = -1
     let t_disarm = -1
     meas tran t_fall when v(out)=$&half fall=1 from=1u
     meas tran t_arm when v(xcomp.armed)=$&half rise=1 from=1u
     meas tran t_rise when v(out)=$&half rise=1 from=11u
+    meas tran t_fallen when v(sense)=$&half fall=1 from=11u
     meas tran t_disarm when v(xcomp.armed)=$&half fall=1 from=11u
-    if t_fall > 0 and t_arm > t_fall and t_rise > 0 and t_disarm > t_rise
+    if t_fall > 0 and t_arm > t_fall and t_rise > 0 and t_fallen > t_rise and t_disarm > t_fallen
       let blank = (t_arm - t_fall) * 1e9
-      let hold = (t_disarm - t_rise) * 1e9
+      let hold = (t_disarm - t_fallen) * 1e9
       echo t_blank_code{$&code}_ns = $&blank
       echo t_hold_code{$&code}_ns = $&hold
     else

@@ -96,15 +96,20 @@ xmpo_5 out g2 ref ref sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.261 as=0.261
 
 * blanking delay
 * While out is low the bias charges arm. The legs are armed once arm passes the first inverter, a blanking
-* time after turn-on. When out rises the discharge is limited by a bias mirror, so the legs stay armed for
-* a short hold and an early turn-off closes again at the armed threshold. st clears arm at power-up.
+* time after turn-on. arm discharges only while the switch is open and the terminal has fallen below half of
+* ref, and then through a bias mirror for a short hold. After an early turn-off the terminal stays near ref,
+* so the legs stay armed and the switch can only close again at the armed threshold. st clears arm at power-up.
 xmta outb out ref ref sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ trip point as high as the buffer's, so the hold starts once the switch opens
 xmtb outb out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmtc opened outb ref ref sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmtd opened outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmt1 ch pb ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ charge current from the bias
 xmt2 arm opened ch ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ charges only while the switch is on
-xmt3 arm opened dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ discharges once the switch opens
+xmt3 arm opened discharge vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ discharges once the switch opens
+xmt12 discharge fallen dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ and once the terminal has fallen
+xmt13 discharge disarmed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holds arm low while disarmed and open, since the terminal may rise past the inverter long before turn-on
+xmte fallen sense ref ref sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ trips within 3% of half ref, lvt against the weak pfet, long so that it draws under 4 uA while the terminal passes
+xmtf fallen sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmt10 rs disarmed ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ restores arm when the switch closes again within the hold
 xmt11 arm opened rs ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmt4_1 dn nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29   $ discharge current, sets the hold

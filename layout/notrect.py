@@ -613,8 +613,9 @@ def comparator():
 
     # delay and gate logic in the band at the left, trim units after them
     pitch = 2.2
-    delay = Channel(sheet, {"out": 1.7, "nb": 1.7, "outb": 2.2, "pb": 2.2, "opened": 2.7, "st": 2.7, "arm": 3.2,
-                            "armed": 3.7, "dn": 4.2, "disarmed": 4.7})
+    delay = Channel(sheet, {"out": 1.7, "nb": 1.7, "fallen": 1.7, "outb": 2.2, "discharge": 2.2, "pb": 2.2,
+                            "opened": 2.7, "st": 2.7, "arm": 3.2, "armed": 3.7, "dn": 4.2, "sense": 4.2,
+                            "disarmed": 4.7})
     sinks_track = Channel(sheet, {name: y for name, y in below.items() if name != "armed"})
     guides = Channel(sheet, {"t0": guide, "t1": guide + 0.5, "t2": guide + 1.0, "t3": guide + 1.5,
                              "g1": guide, "g1b": guide + 0.5})
@@ -643,6 +644,12 @@ def comparator():
         lead(sheet, delay, gate, cell.bars[0], snap(x - 0.3))
     lead(sheet, delay, "nb", hold.bars[0], snap(hold.x1 + 0.3))
 
+    # xmt13 in the window after the inverters
+    keeper = mosfet(sheet, windows[3], band, "n", 0.42, 0.15, bar="top")
+    drop(sheet, delay, "discharge", keeper.strips[0])
+    tooth(sheet, keeper.strips[1], 0.3)
+    lead(sheet, delay, "disarmed", keeper.bars[0], snap(windows[3] - 0.3))
+
     x = snap(hold.x1 + 1.04)
     slow = pair(sheet, x, band, (0.42, 1, False), (0.42, 1, False))
     tooth(sheet, slow.n.strips[0], 0.3)
@@ -655,12 +662,30 @@ def comparator():
     charge = pair(sheet, x, band, (0.42, 0.15, False), (0.42, 0.35, True), shift=-0.1)
     join(sheet, charge.n.strips[0], charge.p.strips[0])
     drop(sheet, delay, "arm", charge.n.strips[0])
-    drop(sheet, delay, "dn", charge.n.strips[1])
+    drop(sheet, delay, "discharge", charge.n.strips[1])
     lead(sheet, delay, "opened", charge.bars[0], snap(x - 0.4))
     source = mosfet(sheet, snap(charge.p.x1 + 0.27), band_p, "p", 1, 4, lvt=True, bar="bottom")
     ch, supply = source.strips
     sheet.box("met1", charge.p.strips[1].xc - 0.13, band_p + 0.03, ch.xc + 0.13, band_p + 0.33)
     lead(sheet, delay, "pb", source.bars[0], snap(source.x1 + 0.3))
+
+    # xmt12 and the terminal level inverter: n devices under xmt1, xmte over it
+    level_y = snap(band - 0.3)
+    qualify = mosfet(sheet, snap(source.x0 + 0.12), level_y, "n", 0.42, 0.15, bar="bottom")
+    drop(sheet, delay, "dn", qualify.strips[0])
+    drop(sheet, delay, "discharge", qualify.strips[1])
+    lead(sheet, delay, "fallen", qualify.bars[0], snap(qualify.x1 + 0.3))
+    level_n = mosfet(sheet, snap(qualify.x1 + 0.57), level_y, "n", 0.42, 2, bar="bottom")
+    level_p = mosfet(sheet, level_n.x0, snap(source.y1 + 0.53), "p", 0.84, 2, lvt=True, bar="top")
+    tooth(sheet, level_n.strips[0], 0.3)
+    join(sheet, level_n.strips[1], level_p.strips[1])
+    drop(sheet, delay, "fallen", level_n.strips[1])
+    sense_x = snap(sum(level_n.gates[0]) / 2)
+    lead(sheet, delay, "sense", level_p.bars[0], sense_x)
+    lead(sheet, delay, "sense", level_n.bars[0], sense_x)
+    sheet.box("nsdm", charge.n.x0 - 0.125, level_y - 0.125, level_n.x1 + 0.125, band + 0.545)
+    sheet.box("psdm", level_p.x0 - 0.125, source.y1, level_p.x1 + 0.125, level_p.y1 + 0.125)
+    sheet.box("lvtn", level_p.x0 - 0.18, source.y1, level_p.x1 + 0.18, level_p.y1 + 0.18)
 
     # xmt11 and xmt10 over the last window of xmt4: arm | opened | rs | disarmed | ref
     assert discharge_fingers > 3, "xmt10 and xmt11 need a free window over xmt4"
@@ -740,7 +765,7 @@ def comparator():
     tap(sheet, "n", left, rail - 0.145, snap(trim_x - 0.5), rail + 0.145)
     via_stack(sheet, left, rail - 0.2, snap(trim_x - 0.5), rail + 0.2, bottom="li", top="met1")
     for strip in (cells["a"].p.strips[0], cells["b"].p.strips[0], cells["e"].p.strips[0], slow.p.strips[0],
-                  supply, restore.strips[2], *cap_high.strips, *[s for cell in bits for s in cell.p.strips[0:3:2]]):
+                  supply, level_p.strips[0], restore.strips[2], *cap_high.strips, *[s for cell in bits for s in cell.p.strips[0:3:2]]):
         tooth(sheet, strip, rail)
 
     # p row in the ref well: self-bias pair (xmb1 xmb2 xmb2 xmb1), gate line mirror (xmd1 and xmf interleaved)
@@ -942,6 +967,7 @@ def comparator():
     link(sheet, snap(pull.x0 - 2.23), (lower, "ready"), (upper, "ready"))
     link(sheet, snap(pull.x1 + 0.9), (lower, "g2"), (upper, "g2"))
     link(sheet, snap(pull.x1 + 1.6), (lower, "out"), (upper, "out"))
+    link(sheet, snap(width - 2.0), (delay, "sense"), (lower, "sense"))
     link(sheet, snap(inputs.x0 + 1.0), (lower, "m"), (upper, "m"))
 
     # guard ring to vss

@@ -61,7 +61,8 @@ while code < 16
   let whole = 0
   if code = 0 or code = 15
     let whole = 1
-    tran 2n 12u 0 2n
+    * steps of 0.5 ns, since the hold is only a few ns long
+    tran 2n 12u 0 0.5n
   else
     tran 2n 5u 0 2n
   end

@@ -108,8 +108,9 @@ xmt2 arm opened ch ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.
 xmt3 arm opened discharge vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ discharges once the switch opens
 xmt12 discharge fallen dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ and once the terminal has fallen
 xmt13 discharge disarmed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holds arm low while disarmed and open, since the terminal may rise past the inverter long before turn-on
-xmte fallen sense ref ref sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ trips within 3% of half ref, lvt against the weak pfet, long so that it draws under 4 uA while the terminal passes
-xmtf fallen sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmte fallen sense ref ref sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ trips at 92 to 95% of half ref, so the terminal's own fall adds about 1.5 ns to the hold at every corner
+xmtf_1 fallen sense vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7   $ 1 um long, so that the pair draws at most 10 uA while the terminal passes
+xmtf_2 fallen sense vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
 xmt10 rs disarmed ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ restores arm when the switch closes again within the hold
 xmt11 arm opened rs ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmt4_1 dn nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29   $ discharge current, sets the hold
@@ -118,12 +119,14 @@ xmt4_3 dn nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=
 xmt4_4 dn nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
 xmt4_5 dn nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
 xmt5 arm st vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ disarmed under the start-up latch
-xct1 ref arm ref ref sky130_fd_pr__pfet_01v8 w=0.9 l=0.9 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ inverted while arm is low
-xct2 vss arm vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.9 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ inverted while arm is high, the pair keeps the capacitance even
-xmt6 disarmed arm ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, since arm passes slowly
-xmt7 disarmed arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmt8 armed disarmed ref ref sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmt9 armed disarmed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xct1 ref arm ref ref sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ inverted while arm is low, small so that the hold stays under 8 ns at slow_cold
+xct2 vss arm vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ inverted while arm is high, the pair keeps the capacitance even
+xmt6 disarmed arm ref ref sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ strong against the pfet threshold, so that the legs disarm soon after arm falls
+xmt7 disarmed arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, since arm passes slowly
+xmt8_1 armed disarmed ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmt8_2 armed disarmed ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmt9_1 armed disarmed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ two fingers, since armed carries the gates of 15 switches and 4 nand gates
+xmt9_2 armed disarmed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * trim bits gated by armed
 xga0 nx0 t0 ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ nand of the bit and armed

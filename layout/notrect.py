@@ -538,7 +538,9 @@ def pair(sheet, x, y, n, p, levels=(0,), shift=0.0):
     upper = mosfet(sheet, snap(x + shift), low, "p", p[0] * nf, p[1], nf=nf, lvt=p[2], bar=None)
     for (nx0, nx1), (px0, px1), bar in zip(lower.gates, upper.gates, lower.owner):
         sheet.box("poly", max(nx0, px0), lower.y1, min(nx1, px1), upper.y0)
-        sheet.box("poly", min(nx0, px0), bar.poly[1], max(nx1, px1), upper.y0)
+        sheet.box("poly", min(nx0, px0), bar.poly[1], max(nx1, px1), bar.poly[3])
+        sheet.box("poly", nx0, lower.y1, nx1, bar.poly[3])
+        sheet.box("poly", px0, bar.poly[1], px1, upper.y0)
     return SimpleNamespace(n=lower, p=upper, bars=lower.bars)
 
 
@@ -589,7 +591,7 @@ def comparator():
     input_length = 0.7          # xmi1
     discharge_fingers = 5       # xmt4, 4 um each
     discharge_length = 2
-    hold_cap = 0.9              # xct1 and xct2, width and length
+    hold_cap = 0.5              # xct1 and xct2, width and length
     shift_resistor = 76         # xr1
     bias_resistor_length = 42   # xrb
     units, gated = 22, 15
@@ -633,12 +635,14 @@ def comparator():
 
     # inverter chain: out -> outb -> opened, arm -> disarmed -> armed
     cells = {}
-    for name, x, n, p, gate, output in (("a", windows[0], (0.42, 0.15, False), (3, 0.15, False), "out", "outb"),
-                                        ("b", windows[1], (0.42, 0.15, False), (0.84, 0.15, False), "outb", "opened"),
-                                        ("e", windows[2], (0.42, 0.15, False), (0.84, 0.15, False), "disarmed", "armed")):
-        cell = pair(sheet, x, band, n, p)
+    for name, x, n, p, levels, gate, output in (
+            ("a", windows[0], (0.42, 0.15, False), (3, 0.15, False), (0,), "out", "outb"),
+            ("b", windows[1], (0.42, 0.15, False), (0.84, 0.15, False), (0,), "outb", "opened"),
+            ("e", windows[2], (0.42, 0.15, False), (0.42, 0.15, False), (0, 0), "disarmed", "armed")):
+        cell = pair(sheet, x, band, n, p, levels=levels)
         cells[name] = cell
-        tooth(sheet, cell.n.strips[0], 0.3)
+        for strip in cell.n.strips[0::2]:
+            tooth(sheet, strip, 0.3)
         join(sheet, cell.n.strips[1], cell.p.strips[1])
         drop(sheet, delay, output, cell.n.strips[1])
         lead(sheet, delay, gate, cell.bars[0], snap(x - 0.3))
@@ -651,7 +655,7 @@ def comparator():
     lead(sheet, delay, "disarmed", keeper.bars[0], snap(windows[3] - 0.3))
 
     x = snap(hold.x1 + 1.04)
-    slow = pair(sheet, x, band, (0.42, 1, False), (0.42, 1, False))
+    slow = pair(sheet, x, band, (0.42, 1, False), (0.84, 0.5, False))
     tooth(sheet, slow.n.strips[0], 0.3)
     join(sheet, slow.n.strips[1], slow.p.strips[1])
     drop(sheet, delay, "disarmed", slow.n.strips[1])
@@ -670,14 +674,15 @@ def comparator():
     lead(sheet, delay, "pb", source.bars[0], snap(source.x1 + 0.3))
 
     # xmt12 and the terminal level inverter: n devices under xmt1, xmte over it
-    level_y = snap(band - 0.3)
+    level_y = snap(band - 0.4)
     qualify = mosfet(sheet, snap(source.x0 + 0.12), level_y, "n", 0.42, 0.15, bar="bottom")
     drop(sheet, delay, "dn", qualify.strips[0])
     drop(sheet, delay, "discharge", qualify.strips[1])
     lead(sheet, delay, "fallen", qualify.bars[0], snap(qualify.x1 + 0.3))
-    level_n = mosfet(sheet, snap(qualify.x1 + 0.57), level_y, "n", 0.42, 2, bar="bottom")
-    level_p = mosfet(sheet, level_n.x0, snap(source.y1 + 0.53), "p", 0.84, 2, lvt=True, bar="top")
-    tooth(sheet, level_n.strips[0], 0.3)
+    level_n = mosfet(sheet, snap(qualify.x1 + 0.57), level_y, "n", 1.12, 1, nf=2, bar="bottom")
+    level_p = mosfet(sheet, level_n.x0, snap(source.y1 + 0.53), "p", 0.84, 1, lvt=True, bar="top")
+    for strip in level_n.strips[0::2]:
+        tooth(sheet, strip, 0.3)
     join(sheet, level_n.strips[1], level_p.strips[1])
     drop(sheet, delay, "fallen", level_n.strips[1])
     sense_x = snap(sum(level_n.gates[0]) / 2)
@@ -764,7 +769,7 @@ def comparator():
     rail = snap(row_p - 0.83)
     tap(sheet, "n", left, rail - 0.145, snap(trim_x - 0.5), rail + 0.145)
     via_stack(sheet, left, rail - 0.2, snap(trim_x - 0.5), rail + 0.2, bottom="li", top="met1")
-    for strip in (cells["a"].p.strips[0], cells["b"].p.strips[0], cells["e"].p.strips[0], slow.p.strips[0],
+    for strip in (cells["a"].p.strips[0], cells["b"].p.strips[0], *cells["e"].p.strips[0::2], slow.p.strips[0],
                   supply, level_p.strips[0], restore.strips[2], *cap_high.strips, *[s for cell in bits for s in cell.p.strips[0:3:2]]):
         tooth(sheet, strip, rail)
 

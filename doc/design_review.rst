@@ -252,9 +252,10 @@ case stands in ``signoff/pending``.
      - high
      - With the legs disarmed as soon as out rises, a switch that opens just after zero current still has its
        terminal above V_on and closes again for another blanking time.
-     - The legs stay armed for a hold after the switch opens. The hold starts from an inverter on out whose
-       trip point lies above the buffer's, and a mirror of the bias sets its discharge.
-     - ``arming_hold`` at five corners
+     - The legs stay armed after the switch opens until its terminal has fallen below about half of VREC, and
+       then for a short hold that a mirror of the bias sets. A switch that opens early keeps its terminal near
+       VREC, so it stays armed and closes again only at the armed threshold.
+     - ``arming_hold`` at five corners, ``end_code_in_time`` and ``turn_off_move_late`` over 30 samples
    * - E2
      - high
      - A shallow V_on near the held codes slows the turn-on and lets the start of conduction reach it.
@@ -280,7 +281,7 @@ case stands in ``signoff/pending``.
    * - E6
      - low
      - A delay from the bias and a capacitor spreads by more than 2.1 over the corners.
-     - The window is 40 to 120 ns. The blanking capacitors are 0.9 x 0.9 um gate capacitors to ref and to vss,
+     - The window is 40 to 120 ns. The blanking capacitors are 0.5 x 0.5 um gate capacitors to ref and to vss,
        so that the capacitance stays even while arm charges.
      - ``blanking_time`` at five corners
    * - E7

@@ -108,7 +108,7 @@ xmt2 arm opened ch ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.
 xmt3 arm opened discharge vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ discharges once the switch opens
 xmt12 discharge fallen dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ and once the terminal has fallen
 xmt13 discharge disarmed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holds arm low while disarmed and open, since the terminal may rise past the inverter long before turn-on
-xmte fallen sense ref ref sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ trips at 92 to 95% of half ref, so the terminal's own fall adds about 1.5 ns to the hold at every corner
+xmte fallen sense ref ref sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ trips at 91 to 96% of half ref, so the terminal's own fall adds about 1.5 ns to the hold at every corner
 xmtf_1 fallen sense vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7   $ 1 um long, so that the pair draws at most 10 uA while the terminal passes
 xmtf_2 fallen sense vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
 xmt10 rs disarmed ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ restores arm when the switch closes again within the hold

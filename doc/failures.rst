@@ -442,6 +442,45 @@ switch never opened on the first approach.
 Fix: xmta is 3 um wide, which puts its trip point above the buffer's. The thresholds are monotonic at every corner
 (step spread 1.27 at fast_hot on the extraction).
 
+Legs disarmed while an early code's terminal stayed high
+--------------------------------------------------------
+
+In run S1 code 13 turned off 20 to 51 ns past the 2% lateness in 7 of 30 samples at tt and at every corner, and
+the hold read 9.33 ns at slow_cold against 3.82 ns at fast_cold, past the 8 ns of ``arming_hold``.
+
+Cause: an early code chatters at the end of conduction. Its last open spell comes when the current is small and
+the terminal rises slowly, so it outlasted the timed hold. The legs disarmed with the terminal still above V_on,
+and the switch closed again for a whole blanking time. A hold set by the bias alone also spread by 2.4 times over
+the corners.
+
+Fix: the legs disarm only once the terminal has fallen below about half of ref. An inverter on sense (xmte,
+xmtf) gates xmt12 in series with xmt3. After an early turn-off the terminal stays near ref, so arm keeps its
+charge and the switch closes again only at the armed threshold. xmt13 holds arm low while the legs are disarmed
+and the switch is open. Without it arm floated once the terminal rose past the inverter, and leakage armed the
+legs during the comparator testbench's slow ramp (V_on read -23 mV instead of -65 mV at tt on the schematic).
+The timed part of the hold is now short: the capacitors on arm are 0.5 x 0.5 um, xmt6 is 0.84 x 0.5 um and xmt9
+has two fingers. The inverter trips at 91 to 96% of half ref, so the terminal's own fall adds a part that does
+not spread with the corner. The comparator testbench lets the terminal fall at 50 mV/ns after each turn-off,
+times the hold from its crossing of half of ref, and takes 0.5 ns steps in the runs of codes 0 and 15.
+
+On the extraction (``signoff sim signoff/notrect.toml comparator --corner X``) the hold is 4.68 ns at tt, 7.18 ns
+at slow_cold, 5.63 ns at slow_hot, 4.12 ns at fast_cold and 3.73 ns at fast_hot, and the blanking time 58.5 to
+84.2 ns. V_on and V_off of codes 0 and 15 moved by at most 0.2 mV. Over 30 samples (``signoff sim
+signoff/notrect.toml halfbridge --corner X --samples 30``) code 13 turns off in time at all five corners, with
+``end_code_in_time`` at least 6.35 ns (3 sigma 3.65 ns at slow_cold). The idle testbench draws 20.0 uA at
+fast_hot with both gates at VREC (``signoff sim signoff/notrect.toml idle --corner fast_hot``), and the rectifier
+testbench at tt, nominal, holds codes 4/4 with one turn-on a cycle, PCE 88.75% and VCE 94.42% (``signoff sim
+signoff/notrect.toml rectifier --corner tt --samples 0``).
+
+Still open: the last turn-off of code 13 is the end of its chatter, whose period is a few ns, so it moves from
+the trim condition to the corner by up to 8.2 ns late and 7.8 ns early at slow_cold. ``turn_off_move_late`` misses
+in 9 to 19 and ``turn_off_move_early`` in 7 to 14 of 30 samples at fast_cold, fast_hot, slow_cold and slow_hot.
+The previous drawn comparator gave 62.6 ns late in 20 samples and 59.7 ns early in 15 at fast_cold on the same
+testbench, against 5.40 ns in 16 and 4.74 ns in 7 now. Code 0 moves by up to 2.29 ns late at fast_cold, as before
+(2.23 ns). ``turn_on_delay`` reads up to 2.94 ns at slow_cold (2.62 ns in run S1), while the comparator
+testbench's turn-on delay at slow_cold is 3.08 ns before the change and 3.09 ns after, both at 0.5 ns steps, so
+the rise is not explained yet.
+
 Supply current ringing after the drive stops
 --------------------------------------------
 

@@ -125,7 +125,7 @@ xmt6 disarmed arm ref ref sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.24
 xmt7 disarmed arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, since arm passes slowly
 xmt8_1 armed disarmed ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmt8_2 armed disarmed ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmt9_1 armed disarmed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ two fingers, since armed carries the gates of 15 switches and 4 nand gates
+xmt9_1 armed disarmed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ two fingers, since armed drives the switches of seven legs and the four nand gates
 xmt9_2 armed disarmed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * trim bits gated by armed

@@ -96,15 +96,21 @@ xmpo_5 out g2 ref ref sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.261 as=0.261
 
 * blanking delay
 * While out is low the bias charges arm. The legs are armed once arm passes the first inverter, a blanking
-* time after turn-on. When out rises the discharge is limited by a bias mirror, so the legs stay armed for
-* a short hold and an early turn-off closes again at the armed threshold. st clears arm at power-up.
+* time after turn-on. arm discharges only while the switch is open and the terminal has fallen below half of
+* ref, and then through a bias mirror for a short hold. After an early turn-off the terminal stays near ref,
+* so the legs stay armed and the switch can only close again at the armed threshold. st clears arm at power-up.
 xmta outb out ref ref sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ trip point as high as the buffer's, so the hold starts once the switch opens
 xmtb outb out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmtc opened outb ref ref sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmtd opened outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmt1 ch pb ref ref sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ charge current from the bias
 xmt2 arm opened ch ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ charges only while the switch is on
-xmt3 arm opened dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ discharges once the switch opens
+xmt3 arm opened discharge vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ discharges once the switch opens
+xmt12 discharge fallen dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ and once the terminal has fallen
+xmt13 discharge disarmed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holds arm low while disarmed and open, since the terminal may rise past the inverter long before turn-on
+xmte fallen sense ref ref sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ trips at 91 to 96% of half ref, so the terminal's own fall adds about 1.5 ns to the hold at every corner
+xmtf_1 fallen sense vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7   $ 1 um long, so that the pair draws at most 10 uA while the terminal passes
+xmtf_2 fallen sense vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
 xmt10 rs disarmed ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ restores arm when the switch closes again within the hold
 xmt11 arm opened rs ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmt4_1 dn nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29   $ discharge current, sets the hold
@@ -113,12 +119,14 @@ xmt4_3 dn nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=
 xmt4_4 dn nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
 xmt4_5 dn nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
 xmt5 arm st vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ disarmed under the start-up latch
-xct1 ref arm ref ref sky130_fd_pr__pfet_01v8 w=0.9 l=0.9 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ inverted while arm is low
-xct2 vss arm vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.9 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ inverted while arm is high, the pair keeps the capacitance even
-xmt6 disarmed arm ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, since arm passes slowly
-xmt7 disarmed arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmt8 armed disarmed ref ref sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmt9 armed disarmed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xct1 ref arm ref ref sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ inverted while arm is low, small so that the hold stays under 8 ns at slow_cold
+xct2 vss arm vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ inverted while arm is high, the pair keeps the capacitance even
+xmt6 disarmed arm ref ref sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ strong against the pfet threshold, so that the legs disarm soon after arm falls
+xmt7 disarmed arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, since arm passes slowly
+xmt8_1 armed disarmed ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmt8_2 armed disarmed ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmt9_1 armed disarmed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ two fingers, since armed drives the switches of seven legs and the four nand gates
+xmt9_2 armed disarmed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * trim bits gated by armed
 xga0 nx0 t0 ref ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ nand of the bit and armed

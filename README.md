@@ -34,11 +34,12 @@ switch stays off and the bridge rectifies passively, and it lets go once the bia
 
 The comparator has two thresholds. While the switch is off it works at a fixed turn-on threshold V_on, about
 -65 mV at tt, so the gate starts to fall before the terminal crosses VREC and the disturbed start of conduction
-cannot reach the threshold. A blanking time after out falls (about 80 ns at tt) a delay of the bias current into a
+cannot reach the threshold. A blanking time after out falls (about 67 ns at tt) a delay of the bias current into a
 small capacitor arms the four binary-weighted trim legs, and the trimmed turn-off threshold V_off(code) applies.
 The legs move it earlier in steps of about 5.6 mV from a late code 0. When the switch opens, the legs stay armed
-for a hold of about 5 ns before they disarm, so that the terminal has left V_on behind, and a switch that closes
-again within the hold restores the armed state at once. The trim legs are 22 unit instances: 15 steered by the
+until its terminal has fallen below about half of VREC, and then for a hold of about 5 ns before they disarm, so
+that the terminal has left V_on behind. After an early turn-off the terminal stays near VREC, so the legs stay
+armed and the switch closes again only at V_off, and a switch that closes again restores the armed state at once. The trim legs are 22 unit instances: 15 steered by the
 trim bits gated with the armed state, and 7 steered by the armed state alone, which move the threshold late while
 disarmed. The delay draws no static current while the switch is off and powers up disarmed under the start-up
 latch.

@@ -582,3 +582,17 @@ Attempts, each on figures that must not move:
 
 The rest is set by the plan's procedures: the trim window of 30 cycles, a trim in every rectifier and startup run,
 and 155 half-bridge runs. The item stands in ``signoff/pending`` (``cpu_budget``).
+
+Held turn-off read 226 ns late at fast_hot
+------------------------------------------
+
+After the terminal-qualified disarm, the rectifier testbench at fast_hot, nominal, gave a held turn-off up to 226
+ns late (``held_in_time_ns`` -211 ns) with one turn-on a cycle and 0.70% reverse charge, while its waveforms showed
+every turn-off 7.0 to 7.7 ns after zero current (``python notrect/mismatch.py``, its run at fast_hot).
+
+Cause: the measurement. When one switch opens 7 ns late, its reverse current of about 0.24 mA, more than a tenth of
+the peak, rang through zero about 40 ns before the other switch closed. That zero was taken for the end of the
+other switch's conduction, and its real turn-off 226 ns later was matched to it.
+
+Fix: a zero of the current ends a conduction only if the switch turned on within half a period before it. The
+same waveforms then give 7.0 to 7.7 ns (``tests/test_measure.py`` has the case).

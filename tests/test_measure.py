@@ -484,6 +484,18 @@ def test_conduction_gate_high_is_the_highest_level_while_on():
     assert found.gate_high == pytest.approx(0.8, abs=1e-3)
 
 
+def test_conduction_skips_ringing_before_its_turn_on():
+    # the other switch opens late and the current rings through zero 40 ns before this switch closes
+    zeros = [300e-9, PERIOD + 300e-9]
+    pulses = [(zero - 150e-9, zero + 7e-9 - 0.25e-9) for zero in zeros]
+    time, v_gate, vrec, current = conduction_case(pulses, zeros, 2)
+    ring = (time > PERIOD + 120e-9) & (time < PERIOD + 150e-9)
+    current[ring] = 0.4e-3 * np.sin(math.pi * (time[ring] - PERIOD - 120e-9) / 20e-9)
+    found = measure.conductions(time, v_gate, vrec, current, PERIOD / 2, 0.0, 2 * PERIOD)
+    assert [item.zero for item in found] == pytest.approx(zeros, abs=20e-12)
+    assert [item.lateness for item in found] == pytest.approx([7e-9, 7e-9], abs=20e-12)
+
+
 def test_conduction_skips_a_cycle_without_a_turn_off():
     zeros = [k * PERIOD + 300e-9 for k in range(3)]
     pulses = [(zeros[0] - 150e-9, zeros[0] + 1e-9), (zeros[2] - 150e-9, zeros[2] + 3e-9)]

@@ -82,5 +82,6 @@ if failed = 0
 else
   echo a supply current was not measured
 end
+rusage everything
 .endc
 .end

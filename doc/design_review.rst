@@ -224,9 +224,11 @@ case stands in ``signoff/pending``.
    * - D4
      - medium
      - The review's CI run took 144 CPU-minutes, and two corners and the model add about 58.
-     - Settled runs precharged at 0.375 vpk, the settled run at code 0 only on the nominal part, the parallel
-       units of each trim bit merged in the simulated netlist. The tally is in the README.
-     - README CPU table; open while it exceeds the budget
+     - Settled runs precharged at 0.385 vpk, the settled run at code 0 only on the nominal part, the parallel
+       units of each trim bit merged in the simulated netlist, and the idle testbench's cases run one after
+       another. Open: run S3 spent 216 CPU-minutes against 170, most of it in the trims of the rectifier and
+       startup testbenches.
+     - README CPU table; ``cpu_budget`` in ``signoff/pending``
    * - D5
      - high
      - The drawn contact resistance of the switches sat outside the plates where the comparator senses.
@@ -246,7 +248,8 @@ case stands in ``signoff/pending``.
      - medium
      - Set-up, plots and documents did not serve a new user (no pytest in a fresh shell, a fixed kit path, a plot
        of the first-cut comparator, run names that clash with review cases).
-     - Not done yet. This session's runs are named S1 and S2 so that they cannot be taken for review cases.
+     - Not done yet. The runs of the blanking comparator are named S1 to S3 so that they cannot be taken for
+       review cases.
      - ``signoff/pending`` (``documents``)
    * - E1
      - high

@@ -75,80 +75,84 @@ latch.
 
 ## Results
 
-Every figure below is from the drawn layout, from run S1: `make signoff` in the working tree at commit c775cb8 on
-2026-12-23, on 8 cores shared with two design runs, 48 minutes. It ended in `SIGNOFF FAIL` for notrect.toml, because
-the rows that fail stood in `signoff/pending` only after the run, and it stopped before notrect_macro.toml, which
-ran on its own afterwards. There DRC, LVS, PEX and the layout fault passed, and iq_macro read 12.7 uA at tt and
-9.4 uA at slow_cold, while its run at fast_hot passed the 10-minute time-out of a plain deck three times over with
-the machine fully loaded. The idle testbench now runs its five cases one after another on one macro (see CPU time). "extracted" means the macro's own extraction for the rows of the idle, halfbridge,
-rectifier and startup testbenches, and the leaves' extractions for the rows of the switch, comparator and
-bias_start testbenches (see Layout). The table is made by `make results` (`notrect/results.py`) from that run's
-`build/signoff/notrect/spec/values.csv`. Rows with mismatch are judged on their fixed-seed samples alone, so their
-nominal value is not listed. The 3sigma rows are judged on the mean less and plus three sigma of the same 30
-samples. In run S1 the half-bridge rows other than the moves were judged at tt alone, because their corner lists
-were missing. The same runs gave, at the other four corners: code0_late from 7.48 ns (3 sigma 3.68 ns at
-slow_cold), gate_open_margin from 0.678 V, turn_on_delay up to 2.624 ns at slow_cold (3 sigma 2.90 ns) and
-end_code_in_time down to -50.9 ns at fast_cold. The rows now list all five corners. The rows blanking_time and
-arming_hold were refused in run S1 for a missing reason; the comparator testbench of the same run gave a blanking
-time of 68.0 to 99.5 ns and a hold of 3.8 to 9.3 ns (table below).
+Every figure below is from the drawn layout, from run S3: `.ci/run` in a clean clone of commit d7f60d4 with an
+empty HOME on 2026-12-24, 35 minutes on 8 cores that also carried `make mismatch` and `make crossings` at a lower
+priority. notrect.toml ended in `SIGNOFF OPEN` (26 of 34 rows met, the other 8 in `signoff/pending`, both faults
+caught) and notrect_macro.toml in `SIGNOFF PASS` (DRC, LVS, PEX, iq_macro 12.7 to 20.0 uA, the layout fault).
+The earlier run S1, named below where it is compared, was `make signoff` in the working tree at commit c775cb8 on
+2026-12-23, 48 minutes on 8 cores shared with two design runs, on the comparator before the terminal-qualified
+disarm.
+"extracted" means the macro's own extraction, with fingers and trim units merged (build/simulated/notrect.spice),
+for the rows of the idle, halfbridge, rectifier and startup testbenches, and the leaves' extractions for the rows
+of the switch, comparator and bias_start testbenches (see Layout). The table is made by `make results`
+(`notrect/results.py`) from that run's `build/signoff/notrect/spec/values.csv`. Rows with mismatch are judged on
+their fixed-seed samples alone, so their nominal value is not listed. The 3sigma rows are judged on the mean less
+and plus three sigma of the same 30 samples.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot | slow_hot | fast_cold | From |
 |---|---|---|---|---|---|---|---|---|
-| vrec_tt | ≥ 1.3 ≤ 1.9 | V | 1.623 | - | - | - | - | extracted |
-| vrec | ≥ 1.3 ≤ 1.9 | V | 1.623 | 1.464 | 1.764 | 1.457 | 1.778 | extracted |
-| pce | ≥ 75 | % | (3 samples 88.31 to 89.01) | (3 samples 88.64 to 89.44) | (3 samples 86.36 to 87.23) | - | - | extracted |
-| vce | ≥ 90 | % | (3 samples 90.81 to 94.44) | (3 samples 93.34 to 93.45) | (3 samples 94.69 to 94.77) | - | - | extracted |
-| reverse_charge | ≤ 2 | % | (3 samples 0.3548 to 0.4299) | (3 samples 0.3105 to 0.6015) | (3 samples 0.2762 to 0.5774) | - | - | extracted |
-| reverse_untrimmed | stretch | % | 3.91 | 2.329 | 6.495 | 2.316 | 6.73 | extracted |
-| startup | ≤ 150 | us | 29.89 | 35.62 | 27.06 | 31.57 | 28.01 | extracted |
+| vrec_tt | ≥ 1.3 ≤ 1.9 | V | 1.625 | - | - | - | - | extracted |
+| vrec | ≥ 1.3 ≤ 1.9 | V | 1.625 | 1.466 | 1.765 | 1.459 | 1.779 | extracted |
+| pce | ≥ 75 | % | (3 samples 88.33 to 89.21) | (3 samples 88.67 to 89.51) | (3 samples 86.26 to 87.22) | - | - | extracted |
+| vce | ≥ 90 | % | (3 samples 94.38 to 94.44) | (3 samples 93.33 to 93.39) | (3 samples 94.68 to 94.75) | - | - | extracted |
+| reverse_charge | ≤ 2 | % | (3 samples 0.4028 to 0.6213) | (3 samples 0.3896 to 0.8434) | (3 samples 0.4146 to 0.8938) | - | - | extracted |
+| reverse_untrimmed | stretch | % | 3.886 | 2.244 | 6.486 | 2.273 | 6.638 | extracted |
+| startup | ≤ 150 | us | 29.9 | 35.63 | 27.07 | 31.58 | 28.02 | extracted |
 | iq | ≤ 25 | uA | 12.68 | - | - | - | - | extracted |
 | ron_total | ≤ 130 | Ohm | 65.88 | 96.57 | 57.24 | 99.46 | 47.95 | extracted |
 | comparator_start | ≥ 0.9 ≤ 1.1 |  | 1 | 1 | 1 | 1 | 1 | extracted |
-| pce_crossing | ≥ 75 | % | - | - | - | 87.91 | 88.42 | extracted |
-| vce_crossing | ≥ 90 | % | - | - | - | 92.86 | 95.56 | extracted |
-| reverse_charge_crossing | ≤ 2 | % | - | - | - | 0.283 | 0.9962 | extracted |
+| pce_crossing | ≥ 75 | % | - | - | - | 88.04 | 88.55 | extracted |
+| vce_crossing | ≥ 90 | % | - | - | - | 92.85 | 95.57 | extracted |
+| reverse_charge_crossing | ≤ 2 | % | - | - | - | 0.2853 | 0.9875 | extracted |
 | trim_search | ≤ 0.5 | points | not measured | | | | | |
 | model_pce | ≤ 3 | points | not measured | | | | | |
-| pce_typ_stretch | ≥ 88 stretch | % | 88.61 | - | - | - | - | extracted |
-| pce_stretch | ≥ 80 stretch | % | 88.61 | 88.93 | 86.62 | 87.91 | 88.42 | extracted |
+| pce_typ_stretch | ≥ 88 stretch | % | 88.75 | - | - | - | - | extracted |
+| pce_stretch | ≥ 80 stretch | % | 88.75 | 89.09 | 86.69 | 88.04 | 88.55 | extracted |
 | turn_on_once | ≤ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted |
 | turn_on_every_cycle | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted |
-| iq_after_drive | ≤ 40 | uA | 12.68 | 9.416 | 20.01 | 11.01 | 15.62 | extracted |
-| held_turn_off_late | ≥ 0 | ns | 5.326 | 4.84 | 7.21 | 3.122 | 9.157 | extracted |
-| held_turn_off_in_time | ≥ 0 | ns | 9.534 | 10.09 | 7.526 | 11.96 | 5.421 | extracted |
-| turn_on_delay | ≤ 2.5 | ns | (30 samples 0.6824 to 1.639) | - | - | - | - | extracted |
-| turn_on_delay_3sigma | ≤ 2.5 | ns | mean ± 3 sigma 0.5571 to 1.978 | - | - | - | - | extracted |
-| turn_on_delay_held | ≤ 2.5 stretch | ns | 1.356 | 2.314 | 1.38 | 2.042 | 0.9594 | extracted |
-| code0_late | ≥ 0 | ns | (30 samples 11.74 to 25.82) | - | - | - | - | extracted |
-| code0_late_3sigma | ≥ 0 | ns | mean ± 3 sigma 7.671 to 28.43 | - | - | - | - | extracted |
-| end_code_in_time | ≥ 0 | ns | (30 samples -36.04 to 16.75) | - | - | - | - | extracted |
-| end_code_in_time_3sigma | ≥ 0 | ns | mean ± 3 sigma -46.2 to 56.01 | - | - | - | - | extracted |
-| gate_open_margin | ≥ 0 | V | (30 samples 0.9479 to 0.9616) | - | - | - | - | extracted |
-| gate_open_margin_3sigma | ≥ 0 | V | mean ± 3 sigma 0.9462 to 0.964 | - | - | - | - | extracted |
-| turn_off_move_late | ≤ 2 | ns | - | (30 samples -0.8025 to 19.41) | (30 samples 0.8106 to 61.68) | (30 samples -0.2195 to 37.3) | (30 samples 1.071 to 62.61) | extracted |
-| turn_off_move_late_3sigma | ≤ 2 | ns | - | mean ± 3 sigma -9.685 to 14.44 | mean ± 3 sigma -51.34 to 79.14 | mean ± 3 sigma -30.49 to 48.79 | mean ± 3 sigma -29.27 to 43.06 | extracted |
-| turn_off_move_early | ≥ -3 | ns | - | (30 samples -34.95 to -0.099) | (30 samples -59.88 to 1.093) | (30 samples -37.15 to 0.0082) | (30 samples -59.73 to 1.104) | extracted |
-| turn_off_move_early_3sigma | ≥ -3 | ns | - | mean ± 3 sigma -26.34 to 17.85 | mean ± 3 sigma -79.47 to 48.12 | mean ± 3 sigma -28.93 to 19.55 | mean ± 3 sigma -76.88 to 50.53 | extracted |
-| blanking_time | ≥ 40 ≤ 120 | ns | not measured | | | | | |
-| arming_hold | ≥ 3 ≤ 8 | ns | not measured | | | | | |
-| trim_step_spread | ≤ 1.3 |  | 1.043 | 1.032 | 1.266 | 1.037 | 1.056 | extracted |
+| iq_after_drive | ≤ 40 | uA | 12.68 | 9.416 | 20 | 11.01 | 15.62 | extracted |
+| held_turn_off_late | ≥ 0 | ns | 5.133 | 4.541 | 7.037 | 2.836 | 8.958 | extracted |
+| held_turn_off_in_time | ≥ 0 | ns | 9.777 | 10.46 | 7.649 | 12.25 | 5.606 | extracted |
+| turn_on_delay | ≤ 2.5 | ns | (30 samples 0.3394 to 1.816) | (30 samples 1.823 to 2.943) | (30 samples -0.8052 to 1.27) | (30 samples 1.663 to 2.81) | (30 samples -0.8052 to 0.9887) | extracted |
+| turn_on_delay_3sigma | ≤ 2.5 | ns | mean ± 3 sigma 0.2416 to 2.222 | mean ± 3 sigma 1.474 to 2.998 | mean ± 3 sigma -2.084 to 2.358 | mean ± 3 sigma 1.287 to 2.87 | mean ± 3 sigma -1.864 to 2.335 | extracted |
+| turn_on_delay_held | ≤ 2.5 stretch | ns | 1.272 | 2.314 | 0.6124 | 2.07 | 0.645 | extracted |
+| code0_late | ≥ 0 | ns | (30 samples 8.2 to 26.37) | (30 samples 4.441 to 20.89) | (30 samples 12.55 to 33.87) | (30 samples 4.545 to 20.85) | (30 samples 12.55 to 33.87) | extracted |
+| code0_late_3sigma | ≥ 0 | ns | mean ± 3 sigma 4.608 to 30.67 | mean ± 3 sigma 1.008 to 24.26 | mean ± 3 sigma 9.062 to 38.3 | mean ± 3 sigma 1.196 to 24.4 | mean ± 3 sigma 9.062 to 38.3 | extracted |
+| end_code_in_time | ≥ 0 | ns | (30 samples 9.386 to 16.31) | (30 samples 6.349 to 14.48) | (30 samples 11.2 to 15.87) | (30 samples 8.415 to 15.99) | (30 samples 9.727 to 15.71) | extracted |
+| end_code_in_time_3sigma | ≥ 0 | ns | mean ± 3 sigma 6.145 to 18.3 | mean ± 3 sigma 3.652 to 17.04 | mean ± 3 sigma 8.961 to 18.7 | mean ± 3 sigma 4.844 to 17.68 | mean ± 3 sigma 8.1 to 18.11 | extracted |
+| gate_open_margin | ≥ 0 | V | (30 samples 0.9471 to 0.9587) | (30 samples 0.6773 to 0.6978) | (30 samples 1.002 to 1.014) | (30 samples 0.8509 to 0.8687) | (30 samples 1.002 to 1.014) | extracted |
+| gate_open_margin_3sigma | ≥ 0 | V | mean ± 3 sigma 0.9466 to 0.9643 | mean ± 3 sigma 0.672 to 0.6936 | mean ± 3 sigma 0.9983 to 1.018 | mean ± 3 sigma 0.8458 to 0.8662 | mean ± 3 sigma 0.9983 to 1.018 | extracted |
+| turn_off_move_late | ≤ 2 | ns | - | (30 samples -0.1626 to 8.178) | (30 samples 0.9457 to 4.462) | (30 samples -0.2055 to 6.752) | (30 samples 0.899 to 5.399) | extracted |
+| turn_off_move_late_3sigma | ≤ 2 | ns | - | mean ± 3 sigma -4.328 to 10.93 | mean ± 3 sigma -0.4514 to 4.278 | mean ± 3 sigma -4.014 to 7.931 | mean ± 3 sigma -1.296 to 6.293 | extracted |
+| turn_off_move_early | ≥ -3 | ns | - | (30 samples -7.754 to -0.1452) | (30 samples -5.236 to 0.9915) | (30 samples -6.802 to -0.0552) | (30 samples -4.744 to 1.026) | extracted |
+| turn_off_move_early_3sigma | ≥ -3 | ns | - | mean ± 3 sigma -8.639 to 3.618 | mean ± 3 sigma -6.553 to 3.804 | mean ± 3 sigma -8.813 to 3.576 | mean ± 3 sigma -6.364 to 4.037 | extracted |
+| blanking_time | ≥ 40 ≤ 120 | ns | 66.81 | 84.2 | 58.51 | 71.57 | 61.54 | extracted |
+| arming_hold | ≥ 3 ≤ 8 | ns | 4.68 | 7.18 | 3.73 | 5.63 | 4.12 | extracted |
+| trim_step_spread | ≤ 1.3 |  | 1.044 | 1.034 | 1.266 | 1.039 | 1.057 | extracted |
 
-| Comparator (comparator testbench, run S1, extracted leaf) | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+| Comparator (comparator testbench, run S3, extracted leaf) | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| V_on (mV) | -65.0 | -44.9 | -86.9 | -53.5 | -78.9 |
-| V_off, code 0 / code 15 (mV) | -24.9 / 61.1 | -14.4 / 53.7 | -36.0 / 68.5 | -17.1 / 62.6 | -34.2 / 61.8 |
-| blanking time (ns) | 79.9 | 99.5 | 68.0 | 85.6 | 74.0 |
-| hold (ns) | 5.0 | 9.3 | 5.3 | 9.0 | 3.8 |
-| turn-on delay from V_on (ns) | 2.25 | 2.29 | 2.20 | 2.48 | 2.07 |
+| V_on (mV) | -65.0 | -45.0 | -86.7 | -53.6 | -78.8 |
+| V_off, code 0 / code 15 (mV) | -24.9 / 61.1 | -14.4 / 53.7 | -36.0 / 68.5 | -17.1 / 62.6 | -34.1 / 61.8 |
+| blanking time (ns) | 66.8 | 84.2 | 58.5 | 71.6 | 61.5 |
+| hold after the terminal falls through VREC/2 (ns) | 4.68 | 7.18 | 3.73 | 5.63 | 4.12 |
+| turn-on delay from V_on (ns) | 2.44 | 3.09 | 1.91 | 3.11 | 1.91 |
+| turn-off delay (ns) | 7.46 | 10.32 | 6.32 | 9.13 | 6.22 |
 
-Every nominal corner held codes 4/4, and each switch turned on once a cycle. The held turn-off lay 3.1 to 9.2 ns
-after zero current against a 2% lateness of about 15.3 ns. PCE is 86.6 to 88.9%, above the stretch rows' 88% at
-tt and 80% everywhere. Comparator A and B each drew about 15 to 18 uA from VREC and 8 to 11 uA from the terminal in
-operation at tt (rectifier testbench, sample 2), against the plan's 10 uA. After 5 us of drive that stops, the
-macro draws 9.4 to 20.0 uA at every corner with both gates at VREC. In tt sample 3 the trim held code 9 on
-comparator A, which turns on three times a cycle with VCE at 90.81% (`trim_early_code` in `signoff/pending`). The
-start-up testbench's t90 is 27.1 to 35.6 us. The settled runs were precharged at 0.375 vpk in run S1 and start
-from 0.385 vpk since (see CPU time).
+The comparator testbench takes 0.5 ns steps in its runs of codes 0 and 15 since run S1, which moved its turn-on
+delay at slow_cold from 2.29 to 3.08 ns on the same circuit (doc/failures.rst).
+
+Every nominal corner held codes 4/4, and every run, nominal or sample, turned each switch on once a cycle. The held
+turn-off lay 2.8 to 9.0 ns after zero current at the nominal corners and 0.26 to 9.69 ns over every run, against a
+2% lateness of about 15.3 ns. PCE is 86.3 to 89.5%, above the stretch rows' 88% at tt and 80% everywhere. Comparator A and B each drew about 17 to 19 uA from VREC and 9 to 10 uA from the terminal in
+operation at tt (rectifier testbench, samples 1 and 2), against the plan's 10 uA. After 5 us of drive that stops,
+the macro draws 9.4 to 20.0 uA at every corner with both gates at VREC. Every sample of the rectifier rows turned
+on once a cycle (VCE 93.3 to 94.8%). The start-up testbench's t90 is 27.1 to 35.6 us.
+
+Still missed, each in `signoff/pending`: the turn-on delay at slow_cold and slow_hot (2.94 and 2.81 ns against
+2.5 ns over 30 samples), and the move of code 13's last turn-off from the trim's condition to the corner (up to
+8.2 ns late and 7.8 ns early against 2 and 3 ns), because code 13 chatters at the end of conduction for most
+samples.
 
 The plots below are from run R2 of the first cut's comparator and are kept until `make plots` is run on a whole
 run of this one.
@@ -310,31 +314,31 @@ and prints `signoff/pending`. ngspice 45, Magic, Netgen, signoff and the sky130A
 
 ## CPU time
 
-CPU time of each testbench in run S1, from the `cpu_s` figure that the command testbenches print (their own and
-their ngspice runs' CPU time) and, for the plain decks, ngspice's elapsed time on one thread. The machine carried
-two more runs beside the eight of the sign-off run for most of it, so these figures run high.
+CPU time of each testbench in run S3, from the `cpu_s` figure that the command testbenches print (their own and
+their ngspice runs' CPU time) and, for the plain decks, ngspice's elapsed time on one thread. The idle testbench of
+that run printed no time, so its row is the wall time of its five runs, on a machine that carried more runs beside.
 
 | Testbench | Runs | CPU minutes |
 |---|---|---|
-| bias_start | 5 | 1.8 |
-| comparator | 5 | 11.5 |
-| halfbridge | 155 | 38.9 |
-| idle | 5 | 54.3 |
-| rectifier | 14 | 152.3 |
-| startup | 5 | 63.4 |
-| switch | 5 | 0.1 |
-| all | 194 | 322.3 |
+| bias_start | 5 | 1.2 |
+| comparator | 5 | 11.1 |
+| halfbridge | 155 | 31.7 |
+| idle | 5 | 4.6 |
+| rectifier | 14 | 117.0 |
+| startup | 5 | 40.7 |
+| switch | 5 | 0.0 |
+| all | 194 | 206.4 |
 
-`make signoff` took 315 CPU-minutes of user time in run S1, about twice the 170 that a 2-core machine can spend in
-CI's 120 minutes (`cpu_budget` in `signoff/pending`). A trim evaluation of the blanking comparator costs about 1.3
-times one of the single-threshold comparator, after the parallel units of each trim bit are merged in the simulated
-netlist (doc/failures.rst). The idle testbench's bursts at code 15 chatter for 5 us and need gear integration.
-It ran five macros in one transient in run S1. It now runs one macro through the five cases in turn, which gave the
-same figures to 0.001 uA at fast_cold in 84 s instead of 748 s, and 4.4 minutes at fast_hot on the extraction with
-every finger on its own, which had passed 30 minutes before (`signoff sim signoff/notrect.toml idle --corner
-fast_cold` and `signoff sim signoff/notrect_macro.toml idle --corner fast_hot`).
-A rectifier run is one settled run at code 0 on the nominal part alone, 11 to 12 trim evaluations of 30 cycles and
-one settled run at the held codes.
+`.ci/run` took 216 CPU-minutes of user and system time in run S3, against 315 in run S1 and the 170 that a
+2-core machine can spend in CI's 120 minutes (`cpu_budget` in `signoff/pending`). Beside the testbenches above it
+holds the macro's idle testbench on the extraction with single fingers (6.7 minutes at three corners), the planted
+faults (2.3 minutes), the extraction and the package installation. The idle testbench ran five macros in one
+transient in run S1. It now runs one macro through the five cases in turn, which gave the same figures to 0.001 uA
+at fast_cold in 84 s instead of 748 s, and 4.4 minutes at fast_hot on the extraction with every finger on its own,
+which had passed 30 minutes before (`signoff sim signoff/notrect.toml idle --corner fast_cold` and `signoff sim
+signoff/notrect_macro.toml idle --corner fast_hot`). A rectifier run is one settled run at code 0 on the nominal
+part alone, 10 to 13 trim evaluations of 30 cycles and one settled run at the held codes, and the trim is about
+three quarters of it. doc/failures.rst lists what else was tried.
 
 The settled runs started from 0.375 vpk in run S1 and needed 120 to 130 cycles, because the blanking comparator
 settles at 0.382 to 0.387 vpk. They start from 0.385 vpk since. The rectifier testbench at tt, nominal, gave

@@ -596,3 +596,24 @@ other switch's conduction, and its real turn-off 226 ns later was matched to it.
 
 Fix: a zero of the current ends a conduction only if the switch turned on within half a period before it. The
 same waveforms then give 7.0 to 7.7 ns (``tests/test_measure.py`` has the case).
+
+Turn-on delay at the slow corners on the extraction
+---------------------------------------------------
+
+The half-bridge testbench gives a turn-on delay of up to 2.94 ns at slow_cold and 2.81 ns at slow_hot over 30
+samples in run S3, against the 2.5 ns of ``turn_on_delay`` and the plan's 1.7 ns. The comparator testbench reads
+0.61 ns at slow_cold on the schematic and 2.29 ns on the leaf's extraction at its old 2 ns steps.
+
+Cause, from the comparator testbench at slow_cold, code 0 alone, on the leaf extraction of the comparator before the
+terminal-qualified disarm, with the extracted capacitors of some nets of the comparator taken out (ngspice runs of
+that deck outside signoff, 0.05 ns steps for the stage timing): every capacitor out gives 0.68 ns against 2.35 ns.
+Taking out those on out alone gives 2.05 ns, on m alone 2.33 ns, and on both 0.65 ns, while those on g1, g1b, g2,
+sense, nw, the bias lines, the legs and the blanking delay each move it by less than 0.05 ns. The wiring of m
+(18 fF, from xmi1 to the mirror) and of out (23.5 fF, across the leaf to the hold inverter and the pin) together
+set the delay, and the slow stage is out falling: 2.4 ns from the terminal's crossing of V_on to out at half swing,
+against 0.5 ns from there to the gate.
+
+Fix: not made. The next attempt is a layout one: the mirror beside xmi1's drains, and the hold inverter xmta/xmtb
+beside the output stage so that out stays short and outb carries the long route. A deeper V_on (more units steered
+by the armed state alone) would also cut the delay, by about 0.2 ns for each 10 mV at slow_cold, where the terminal
+rises at about 50 mV/ns.

@@ -250,19 +250,20 @@ In the run folders of R5 the rectifier testbench's cells.spice includes build/si
 include no circuits/notrect.spice.
 
 The merging was compared on the final drawn comparator at slow_hot, where VCE is tightest, with one settled run at
-codes 4/4 (the codes that the nominal part holds there in run S1) on each netlist: build/simulated/notrect.spice,
-and the macro's extraction with every finger and trim unit on its own and the same contacts placed
-(`Bench.settled(4, 4, supply=True)` of notrect/rectifier.py, precharged at 0.385 vpk). Both settled after 40 cycles.
+codes 4/4 (the codes that the nominal part holds there in run S3) on each netlist: build/simulated/notrect.spice,
+and the macro's extraction at commit d7f60d4 with every finger and trim unit on its own and the same contacts placed
+(`Bench.settled(4, 4, supply=True)` of notrect/rectifier.py, precharged at 0.385 vpk, run outside signoff with the
+run S3 header of slow_hot). Both settled after 60 cycles.
 
 | Figure | Fingers one by one | Fingers and units merged |
 |---|---|---|
-| VREC (V) | 1.45611 | 1.45613 |
-| PCE (%) | 87.775 | 87.780 |
-| VCE (%) | 92.841 | 92.836 |
-| reverse charge (%) | 0.3319 | 0.3313 |
-| turn-off lateness (ns) | 3.857 to 4.078 | 3.841 to 4.082 |
+| VREC (V) | 1.45741 | 1.45741 |
+| PCE (%) | 87.913 | 87.912 |
+| VCE (%) | 92.835 | 92.832 |
+| reverse charge (%) | 0.3304 | 0.3306 |
+| turn-off lateness (ns) | 3.582 to 3.795 | 3.582 to 3.808 |
 | turn-ons a cycle | 1 | 1 |
-| comparator A supply, ref / sense (uA) | 13.77 / 8.61 | 13.76 / 8.60 |
+| comparator A supply, ref / sense (uA) | 13.86 / 8.07 | 13.85 / 8.07 |
 
 The contacts were moved inside the macro on the single-threshold comparator of run R5, with everything else
 unchanged (`signoff sim signoff/notrect.toml switch --corner slow_cold` and `--corner tt`, and `signoff sim

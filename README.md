@@ -161,8 +161,12 @@ run of this one.
 
 ![comparator threshold against code](doc/thresholds.png)
 
-The crossings (`make crossings`) and the 30-sample rectifier runs (`make mismatch`) were last run on the
-single-threshold comparator (doc/crossings.rst, doc/rectifier_mismatch.rst) and have not been run on this one.
+Run S4 is `make crossings` on the circuits of run S3 (doc/crossings.rst): every testbench but startup, once and
+nominal, at seven crossings of process, temperature, drive and passives, 38 minutes with three runs at a time. It
+met every row of the specification at every crossing. The rectifier held codes 3 to 6 with one turn-on a cycle, PCE
+86.0 to 89.6%, VCE 92.8 to 95.6% and reverse charge 0.29 to 0.99%. Two own rows missed at ff, 70 C, 4.62 V with
+res/cap high: switch B at code 6 turned off up to 1.3 ns before zero current (`held_turn_off_late`), and the
+largest step of the comparator's trim was 1.396 times the smallest (`trim_step_spread`, at most 1.3).
 
 ## Trim coverage
 

@@ -190,11 +190,16 @@ A negative turn-on delay means that the gate reaches half swing before the termi
 turn-on threshold lies 45 to 87 mV below zero. The short reverse current that this causes is part of the rectifier
 rows' reverse charge.
 
-The rectifier testbench over 30 samples at fast_hot and at ss, 70 C, low drive (`make mismatch`, outside CI) is in
-doc/rectifier_mismatch.rst, run on the single-threshold comparator at commit 4ac9f63 (the circuits of R5), 68
-minutes on 8 cores, and not yet on the blanking comparator. There the held code drifted early from 27 C to 70 C: at fast_hot 25 of 30 samples turn on more than once a cycle and
-3 miss 90% VCE (87.5% worst), and at ss, 70 C, low drive every sample turns on more than once and 27 miss 90% VCE
-(80.8% worst), which the blanking comparator answers.
+Run S5 is `make mismatch` on the circuits of run S3 (doc/rectifier_mismatch.rst): the rectifier testbench over 30
+samples at fast_hot and at ss, 70 C, low drive with res/cap high (the lock's slow_hot). Four runs at fast_hot timed
+out while run S3 shared the machine and were run again with the same seeds, and the table was then written with
+`--reuse`. At fast_hot every sample held codes 2 to 6 with one turn-on a cycle, VCE 94.68 to 94.77%, reverse charge
+0.37 to 0.89% and a turn-off 3.1 to 9.7 ns late. At ss, 70 C, low drive the samples held codes 0 to 9, and 10 of 30
+turned a switch on two or three times a cycle, although their held turn-offs lay 0.9 to 6.2 ns late on average.
+Sample 20 (codes 0/7, three turn-ons) reached only 89.52% VCE against 90%, and samples 20 and 24 turned off up to
+1.8 ns early. The extra turn-ons at late held codes point to a bounce at the start of conduction (design review D1)
+in a part of the mismatch that the half-bridge rows, run at the precharged VREC, do not reach. This stands in
+`signoff/pending` (`mismatch_extracted`).
 
 ## Trim
 

@@ -367,8 +367,8 @@ def conductions(time, v_gate, vrec, i_switch, span, t_start, t_end):
     The turn-offs within span of a zero of the current belong to that conduction, so a bounce early in
     the conduction does not stand for its turn-off. A zero whose span starts before the record, or whose
     span the record cuts while the gate is still low, is skipped, and a zero with no turn-off is a cycle
-    without a switch-driven conduction. So is a zero with no turn-on of this switch before it: the current
-    can ring through zero after the other switch opens late, before this one closes.
+    without a switch-driven conduction. So is a zero while this switch is off and before its turn-on: the
+    current can ring through zero after the other switch opens late, before this one closes.
     """
     time, (v_gate, vrec, i_switch) = _series(time, v_gate, vrec, i_switch)
     t_start, t_end = _check_window(time, t_start, t_end)
@@ -392,7 +392,9 @@ def conductions(time, v_gate, vrec, i_switch, span, t_start, t_end):
         last_off = float(mine[-1])
         earlier = ons[(ons > zero - span) & (ons <= zero)]
         if earlier.size == 0:
-            continue
+            if np.interp(zero, time, v_gate) >= 0.5 * np.interp(zero, time, vrec):
+                continue
+            raise MeasureError(f"gate low at the zero {zero:.6g} s with no turn-on within {span:.3g} s before it")
         first_on = float(earlier[0])
         _, clipped_gate = _clip(time, v_gate, first_on, last_off)
         result.append(Conduction(float(zero), first_on, last_off, float(np.max(clipped_gate))))

@@ -496,6 +496,14 @@ def test_conduction_skips_ringing_before_its_turn_on():
     assert [item.lateness for item in found] == pytest.approx([7e-9, 7e-9], abs=20e-12)
 
 
+def test_conduction_with_its_gate_low_too_long_fails():
+    # the switch closed more than half a period before the zero of its current
+    zeros = [PERIOD + 300e-9]
+    time, v_gate, vrec, current = conduction_case([(50e-9, PERIOD + 303e-9)], zeros, 2)
+    with pytest.raises(MeasureError, match="gate low"):
+        measure.conductions(time, v_gate, vrec, current, PERIOD / 2, 0.0, 2 * PERIOD)
+
+
 def test_conduction_skips_a_cycle_without_a_turn_off():
     zeros = [k * PERIOD + 300e-9 for k in range(3)]
     pulses = [(zeros[0] - 150e-9, zeros[0] + 1e-9), (zeros[2] - 150e-9, zeros[2] + 3e-9)]

@@ -26,20 +26,20 @@ def thresholds(run, corner):
     return [float(found[str(code)]) for code in range(16)]
 
 
-def plot_thresholds(run, target):
+def plot_thresholds(run, target, source):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner in CORNERS:
         axes.plot(range(16), thresholds(run, corner), marker="o", markersize=3, label=corner)
     axes.axhline(0, color="grey", linewidth=0.5)
     axes.set_xlabel("trim code")
     axes.set_ylabel("turn-off threshold (mV)")
-    axes.set_title("comparator threshold, schematic", fontsize=10)
+    axes.set_title(f"comparator threshold, {source}", fontsize=10)
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(target)
 
 
-def plot_waves(run, target):
+def plot_waves(run, target, source):
     folder = run / "spec" / "rectifier" / "tt"
     settled = sorted(folder.glob("*_settle_*.dat"))
     if not settled:
@@ -55,7 +55,7 @@ def plot_waves(run, target):
         top.plot(t_ns, data[name][shown], linewidth=0.9, label=label)
     top.set_ylabel("V")
     top.legend(fontsize=7, ncol=4, loc="lower right")
-    top.set_title("rectifier at tt, held codes, schematic", fontsize=10)
+    top.set_title(f"rectifier at tt, held codes, {source}", fontsize=10)
     bottom.plot(t_ns, np.asarray(data["i(vimeas)"][shown]) * 1e3, linewidth=0.9)
     bottom.axhline(0, color="grey", linewidth=0.5)
     bottom.set_ylabel("source current (mA)")
@@ -68,10 +68,11 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", type=Path, help="a signoff run folder, such as build/signoff/notrect")
     parser.add_argument("out", type=Path)
+    parser.add_argument("--source", default="extracted", help="netlist and run named in the titles")
     arguments = parser.parse_args()
     arguments.out.mkdir(parents=True, exist_ok=True)
-    plot_thresholds(arguments.run, arguments.out / "thresholds.png")
-    plot_waves(arguments.run, arguments.out / "rectifier_tt.png")
+    plot_thresholds(arguments.run, arguments.out / "thresholds.png", arguments.source)
+    plot_waves(arguments.run, arguments.out / "rectifier_tt.png", arguments.source)
 
 
 if __name__ == "__main__":

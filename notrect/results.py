@@ -105,8 +105,10 @@ def figures(log):
 
 def prediction_table(run, label=None):
     """Turn-off lateness of the held codes in the half-bridge testbench against the rectifier's own."""
-    place = run.relative_to(ROOT) if run.is_relative_to(ROOT) else run
-    place = f"``{place}``" if label is None else f"run {label} (README)"
+    if label is None:
+        place = f"``{run.relative_to(ROOT) if run.is_relative_to(ROOT) else run}``"
+    else:
+        place = f"run {label} (README)"
     lines = [
         "Turn-off lateness: half-bridge testbench against rectifier testbench",
         "=====================================================================",

@@ -154,8 +154,9 @@ Still missed, each in `signoff/pending`: the turn-on delay at slow_cold and slow
 8.2 ns late and 7.8 ns early against 2 and 3 ns), because code 13 chatters at the end of conduction for most
 samples.
 
-The plots below are from run R2 of the first cut's comparator and are kept until `make plots` is run on a whole
-run of this one.
+The plots below are from run S3, extracted (`python3 notrect/plots.py` on its run folder, `--source "extracted,
+run S3"`): the rectifier's last three cycles at tt at the held codes, and the turn-off threshold of every code from
+the comparator testbench.
 
 ![rectifier waveforms at tt](doc/rectifier_tt.png)
 

@@ -617,3 +617,18 @@ Fix: not made. The next attempt is a layout one: the mirror beside xmi1's drains
 beside the output stage so that out stays short and outb carries the long route. A deeper V_on (more units steered
 by the armed state alone) would also cut the delay, by about 0.2 ns for each 10 mV at slow_cold, where the terminal
 rises at about 50 mV/ns.
+
+Extra turn-ons over mismatch at ss, 70 C, low drive
+---------------------------------------------------
+
+In run S5 (``make mismatch``) 10 of 30 samples at ss, 70 C, 3.78 V with res/cap high turned a switch on two or
+three times a cycle, and sample 20 (codes 0/7, three turn-ons) reached 89.52% VCE against 90%. Their held
+turn-offs lay 0.9 to 6.2 ns late on average, so the extra turn-ons are not the chatter of an early code. At
+fast_hot every sample turned on once.
+
+Cause: not found yet. The waveforms of those samples have not been read. The half-bridge rows, which hold the
+gate level at the start of conduction over 30 samples at slow_hot (``gate_open_margin`` at least 0.85 V), run at
+the precharged VREC of 0.39 vpk and one code a cycle, so a bounce at the start of conduction at the settled VREC
+of the corner is the first thing to check (design review D1).
+
+Fix: not made. The case stands in ``signoff/pending`` (``mismatch_extracted``).

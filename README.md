@@ -209,7 +209,7 @@ process and mismatch sample, then hold the codes at the corner. Each evaluation 
 0.39 vpk and reads the mean VREC of cycles 10 to 30. Comparator A is searched with B at code 0, then B with A held,
 at most eight readings each: codes 0, 5, 10 and 15, then single steps from the best reading. Among the codes read
 within 0.3 mV of the best reading the lowest (latest turn-off) is kept, and the held code is then stepped one code
-later (N = 1) for the move of the held code with temperature. The settled runs at the held codes start from 0.375
+later (N = 1) for the move of the held code with temperature. The settled runs at the held codes start from 0.385
 vpk. The untrimmed figures use code 0 on both comparators and are run on the nominal part alone.
 
 ## Layout
@@ -230,10 +230,10 @@ to vss (design review P6).
 | ta0..ta3 | met2 | left edge |
 | tb0..tb3 | met2 | right edge |
 
-The macro is 215.21 x 38.45 um (8275 um2 as signoff measures it with implants), 3% over the target of 8000 um2, because the blanking delay, the
+The macro is 213.61 x 38.45 um (8213 um2 as signoff measures it with implants, run S3), 3% over the target of 8000 um2, because the blanking delay, the
 gating logic and seven more trim units grew the comparator. It is DRC clean in KLayout's and Magic's
 decks and matches its schematic in LVS, both in `signoff/notrect_macro.toml`, where the idle testbench also runs on
-its extraction at every corner. The comparator is written finger by finger as drawn, and its extraction gives static thresholds 0.28 to 0.58 mV
+its extraction at tt, slow_cold and fast_hot. The comparator is written finger by finger as drawn, and its extraction gives static thresholds 0.28 to 0.58 mV
 below the schematic's at tt (comparator testbench, nominal). The extraction holds capacitance only, so the drawn
 resistance of the conduction paths is added from the geometry (doc/routes.rst): the contacts and strips of each
 power device between its channel and its plates, by `layout/fingers.py` in the simulated netlist, and the pin
@@ -248,7 +248,7 @@ the device and `mult` divides the kit's threshold mismatch by the square root of
 spread of its summed fingers, though not the same sample as the fingers drawn one by one. The parallel units of
 each trim bit, and the seven units steered by the armed state, are written the same way as one leg each, and
 `layout/fingers.py` also places the contact resistance of the power devices (design review D5). This cuts the
-transistors from 530 to 207 instances.
+transistors from 540 to 211 instances.
 
 | Testbench | Netlist |
 |---|---|

@@ -1,10 +1,11 @@
+import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from notrect.halfbridge import lateness_limit
-from notrect.rectifier import FREQUENCY, Bench
+from notrect.rectifier import FREQUENCY, MAX_STEP, Bench
 from notrect.spice import Corner, command
 
 
@@ -29,8 +30,13 @@ def report(figures):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="trim, then the settled rectifier at the held codes")
+    parser.add_argument("--max-step", default=MAX_STEP,
+                        help=f"largest time step of every transient, as ngspice reads it (default {MAX_STEP})")
+    options = parser.parse_args()
     corner = Corner()
-    bench = Bench(corner)
+    bench = Bench(corner, options.max_step)
+    print(f"largest time step {options.max_step}")
 
     # untrimmed, both codes at 0, judged on the nominal part alone
     untrimmed = bench.settled(0, 0) if not corner.seed else None

@@ -533,16 +533,17 @@ Trim held an early code on a flat top
 -------------------------------------
 
 In run S1 the rectifier testbench at tt, sample 3, held code 9 on comparator A. That switch turned on three times a
-cycle and VCE was 90.81%, just inside the specification's 90%. The other eight samples and every nominal corner
-held codes 2 to 4 with one turn-on a cycle.
+cycle and VCE read 90.81% at the testbench's 1 ns steps, which under-resolve the terminal spike of a code that
+chatters. An early held code can fail VCE: at ss, 0 C, res/cap low codes 8/4 read 84.59% (entry "Early held code at ss, 0 C with res/cap low", run T2).
+The other eight samples and every nominal corner held codes 2 to 4 with one turn-on a cycle.
 
 Cause: with the armed turn-off an early code chatters only until the current reaches zero, because a switch that
 closes again within the hold is restored at the armed threshold, and then stays open. It costs little VREC, so
 the mean VREC no longer falls clearly past the best code. Comparator A of that sample read 1624.66 mV at code 5,
 1621.66 mV at code 9, 1625.15 mV at code 10 and 1624.53 mV at code 11, and the search kept code 10.
 
-Fix: not made. The case stands in ``signoff/pending`` (``trim_early_code``). Either the search must find the
-early-side edge, where the turn-ons a cycle rise, from VREC alone, or an early code must cost more VREC.
+Fix: the search's window, in the entry "Early held code at ss, 0 C with res/cap low". Under it the readings above
+keep code 5 or a later one.
 
 Idle testbench past its time-out
 --------------------------------
@@ -632,3 +633,43 @@ the precharged VREC of 0.39 vpk and one code a cycle, so a bounce at the start o
 of the corner is the first thing to check (design review D1).
 
 Fix: not made. The case stands in ``signoff/pending`` (``mismatch_extracted``).
+
+
+Early held code at ss, 0 C with res/cap low
+-------------------------------------------
+
+At ss, 0 C, 3.78 V with res/cap low (the crossing ss_cold_reslow) the trim readings of comparator A lie within 0.6
+mV from code 4 to code 11, and codes 5 and up turn switch A off before its current ends. The search kept the lowest
+code within 0.3 mV of the best reading, so which code it kept turned on a few microvolts. In run T1
+(``signoff sim signoff/notrect_crossing.toml rectifier``, 0.5 ns steps, the former search) it kept 4/4 and held
+3/3 because code 5 read 7 uV inside that window, with VCE 93.57% and one turn-on a cycle. On the extraction with
+every finger on its own the same search held 7/3.
+
+The codes that an early reading leads to fail VCE. Run T2, settled runs of the rectifier testbench at fixed codes at
+that crossing (0 C, 3.78 V, 0.5 ns steps, outside signoff):
+
+=========== ===================== ======== ======== ===================
+Codes A/B   Turn-ons of A a cycle VCE (%)  PCE (%)  Reverse charge (%)
+=========== ===================== ======== ======== ===================
+8/4         2                     84.59    88.18    0.23
+7/3         2                     86.72    88.01    0.39
+5/4         1                     93.60    88.10    0.23
+=========== ===================== ======== ======== ===================
+
+Cause: an early code opens the switch with up to 0.3 mA still flowing forward. The terminal then rises 0.2 to 0.3 V
+above VREC until the comparator closes the switch again, and that spike sets the peak differential voltage. PCE
+hardly moves, so the mean VREC does not show it, while a late code costs reverse charge that VREC does show. The
+readings at the 1 ns steps of notrect.toml differ from those at 0.5 ns by up to 0.5 mV, more than the former
+window, and 1 ns steps also under-resolve the spike (VCE at 8/4 on the extraction with single fingers read 85.8%
+at 0.5 ns and 82.7% at 0.25 ns over the same 30 cycles).
+
+Fix (attempt 1): the search keeps the latest code whose reading lies within 1 mV of the best one, twice the
+scatter of the flat top and above the step's effect on the readings, and walks down to that late edge before it
+reads beside the best (``notrect/trim.py``). A late code within the window costs at most 1 mV of VREC. Over the
+readings of every code of comparator A in run T2 with any added scatter of up to 0.3 mV (40 draws in
+``tests/test_trim.py``) the search keeps code 3 or 4, where the former one kept an early code (5 to 10) in 18 of
+the 40. In run T3 (as T1, with this search) the crossing holds codes 2/2 with one turn-on a cycle, VCE 93.54%, PCE
+87.78%, reverse charge 0.82% and the held turn-off 8.6 ns late, 6.7 ns inside the 2% lateness. The crossing is a row
+of ``signoff/notrect_crossing.toml`` in CI. At ss, 70 C, low drive, sample 20, which held 0/7 with three turn-ons
+and 89.52% VCE in run S5, now holds 0/3 with one turn-on a cycle and 92.80% VCE (the rectifier testbench at 1 ns,
+outside signoff).

@@ -225,8 +225,9 @@ class Figures:
 
 
 class Bench:
-    def __init__(self, corner):
+    def __init__(self, corner, max_step=MAX_STEP):
         self.corner = corner
+        self.max_step = max_step
         self.runs = 0
 
     def _name(self, kind):
@@ -249,7 +250,7 @@ class Bench:
             "save " + " ".join(WAVES + saved),
             f"let cycles = {SETTLE_FIRST}",
             f"stop when time > {SETTLE_FIRST * PERIOD:.6e}",
-            f"tran {STEP} {SETTLE_LIMIT * PERIOD:.6e} 0 {MAX_STEP} ",
+            f"tran {STEP} {SETTLE_LIMIT * PERIOD:.6e} 0 {self.max_step} ",
             f"while cycles < {SETTLE_LIMIT}",
             f"  let t_new = (cycles - {SETTLE_CHUNK}) * {PERIOD:.9e}",
             f"  let t_old = (cycles - {2 * SETTLE_CHUNK}) * {PERIOD:.9e}",
@@ -326,7 +327,7 @@ class Bench:
         waves = f"{name}.dat"
         body = [
             "save v(vrec)",
-            f"tran {STEP} {TRIM_CYCLES * PERIOD:.6e} 0 {MAX_STEP}",
+            f"tran {STEP} {TRIM_CYCLES * PERIOD:.6e} 0 {self.max_step}",
             f"wrdata {waves} v(vrec)",
         ]
         deck = circuit(self.corner, code_a, code_b, TRIM_VPK, TRIM_TEMP, TRIM_PRECHARGE_RATIO * TRIM_VPK)
@@ -345,7 +346,7 @@ class Bench:
         body = [
             "save " + " ".join(STARTUP_WAVES),
             f"stop when v(vrec) > {v_stop:.6g}",
-            f"tran {STEP} {limit:.6e} 0 {MAX_STEP} uic",
+            f"tran {STEP} {limit:.6e} 0 {self.max_step} uic",
             "if time[length(time) - 1] < " + f"{limit * 0.999:.6e}",
             f"  let t_stop = time[length(time) - 1] + {STARTUP_AFTER * PERIOD:.6e}",
             "  delete all",

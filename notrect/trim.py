@@ -4,6 +4,13 @@ from dataclasses import dataclass, field
 CODES = 16
 READINGS_PER_COMPARATOR = 8
 COARSE_CODES = (0, 5, 10, 15)
+# A late code costs reverse charge, which the mean VREC shows: it falls by about 1 mV at the first code past
+# the best one, and by more at each further code. An early code opens the switch with current flowing and chatters
+# until the current ends, which costs a terminal spike (VCE) but hardly any VREC, so the early side is flat to
+# within the readings' scatter (0.6 mV over codes 4 to 11 at ss, 0 C, res/cap low). The search keeps the latest
+# code whose reading lies within this window of the best one, the late edge of that flat top, at a cost of at most
+# 1 mV of VREC (0.06%).
+TOLERANCE = 1.0e-3
 
 
 @dataclass
@@ -35,17 +42,23 @@ def _gap(readings, code, step):
 def _next_code(readings, tolerance):
     best_code, chosen = _choice(readings, tolerance)
     floor = max(readings.values()) - tolerance
+
+    # walk down from the lowest code in the window while the one below it is unread, to the late edge
     below_chosen, _ = _gap(readings, chosen, -1)
+    if below_chosen:
+        return below_chosen[-1]
+
+    # a higher top between that code and the best reading would raise the window's floor: read midway
+    between = [code for code in range(chosen + 1, best_code) if code not in readings]
+    if between:
+        return between[(len(between) - 1) // 2]
+
+    # otherwise read beside the best: down while the code above it is unread or in the window, else one code up
+    # toward its higher neighbour
     below, lower = _gap(readings, best_code, -1)
     above, upper = _gap(readings, best_code, 1)
-
-    # walk down from the lowest code in tolerance while the one below it is unread
-    if below_chosen and chosen < best_code:
-        return below_chosen[-1]
     if below and (not above or upper is None or readings[upper] >= floor):
         return below[-1]
-
-    # otherwise climb one code from the best toward its higher neighbour
     if above and (not below or lower is None or readings[upper] > readings[lower]):
         return above[0]
     if below:
@@ -66,7 +79,7 @@ def _search_one(read, tolerance, budget):
     return chosen
 
 
-def search(read_vrec, max_evaluations=16, tolerance=0.3e-3, later_steps=0):
+def search(read_vrec, max_evaluations=16, tolerance=TOLERANCE, later_steps=0):
     if max_evaluations > 2 * READINGS_PER_COMPARATOR:
         raise ValueError(f"at most {2 * READINGS_PER_COMPARATOR} evaluations are allowed")
     if later_steps < 0 or int(later_steps) != later_steps:

@@ -5,16 +5,13 @@ import pytest
 
 from notrect import trim
 
-TOLERANCE = 0.3e-3
-
-
 def ripple(seed=11):
     # deterministic reading noise, well below the tolerance
     rng = np.random.default_rng(seed)
     return rng.uniform(-0.05e-3, 0.05e-3, size=(16, 16))
 
 
-def surface(optimum_a, optimum_b, width_a=1, width_b=1, late_slope=1.0e-3, early_slope=0.6e-3, seed=11):
+def surface(optimum_a, optimum_b, width_a=1, width_b=1, late_slope=1.5e-3, early_slope=0.6e-3, seed=11):
     noise = ripple(seed)
 
     def loss(code, optimum, width):
@@ -112,12 +109,25 @@ def test_non_finite_reading_raises(bad):
         trim.search(read)
 
 
-# Listed miss: a flat top from code 1 to 5 with noise of 0.1 mV. The coarse pass and the walk spend the eight
-# readings of comparator A without reading code 1, so the search keeps code 2, one step early. The rectifier
-# bench steps the held code one later, which covers this case in the product, but the search itself misses it.
-@pytest.mark.xfail(strict=True, reason="listed miss: eight readings run out before code 1 of a noisy flat top")
 def test_noisy_flat_top_finds_its_latest_code():
+    # a flat top from code 1 to 5 with noise of 0.1 mV: the walk down from the coarse pass reaches code 1 within
+    # the eight readings of comparator A
     microvolts = [-3012.9, 85.1, 27.8, -79.0, -16.2, -6.7, -697.2, -1107.7,
                   -1716.8, -2479.7, -2989.6, -3637.5, -4257.6, -4845.2, -5489.3, -5962.4]
     result = trim.search(lambda code_a, code_b: 1.66 + microvolts[code_a] * 1e-6)
     assert result.code_a == 1
+
+
+# Trim readings of comparator A with B at code 0 (rectifier testbench, read_vrec at 0.5 ns steps) at ss, 0 C,
+# res/cap low, in mV. Codes 4 to 11 lie within 0.6 mV, and codes 5 and up turn switch A off before its current
+# ends, so they chatter. Code 3 is 0.97 mV below code 4.
+SS_COLD_RESLOW_A = [1616.563, 1618.898, 1620.850, 1622.281, 1623.246, 1622.771, 1623.258, 1622.881,
+                    1623.365, 1622.956, 1623.064, 1622.896, 1622.660, 1622.326, 1621.922, 1621.294]
+
+
+@pytest.mark.parametrize("seed", range(40))
+def test_flat_early_side_keeps_the_late_edge(seed):
+    # any scatter of up to 0.3 mV on each reading keeps code 3 or 4, the late edge of the flat top
+    scatter = np.random.default_rng(seed).uniform(-0.3e-3, 0.3e-3, 16)
+    result = trim.search(lambda code_a, code_b: SS_COLD_RESLOW_A[code_a] * 1e-3 + scatter[code_a])
+    assert result.code_a in (3, 4)

@@ -206,11 +206,16 @@ in a part of the mismatch that the half-bridge rows, run at the precharged VREC,
 
 The rectifier and startup testbenches first run the trim procedure at 27 C and 4.2 V drive with the corner's
 process and mismatch sample, then hold the codes at the corner. Each evaluation starts from VREC precharged to
-0.39 vpk and reads the mean VREC of cycles 10 to 30. Comparator A is searched with B at code 0, then B with A held,
-at most eight readings each: codes 0, 5, 10 and 15, then single steps from the best reading. Among the codes read
-within 0.3 mV of the best reading the lowest (latest turn-off) is kept, and the held code is then stepped one code
-later (N = 1) for the move of the held code with temperature. The settled runs at the held codes start from 0.385
-vpk. The untrimmed figures use code 0 on both comparators and are run on the nominal part alone.
+0.39 vpk and reads the mean VREC of cycles 10 to 30. Comparator A is searched with B at code 0, then B with A at
+the code kept for A before the later step, at most eight readings each (`notrect/trim.py`). A search reads codes 0,
+5, 10 and 15, and then takes each next code by the first of three rules that applies: the code just below the
+lowest code read within 1 mV of the best reading, if it is unread (a walk down to the late edge); the unread code
+midway between that lowest code and the best reading; a code beside the best reading. It keeps the lowest code read within 1 mV of the best reading
+(the latest turn-off), and the held code is then stepped one code later (N = 1) for the move of the held code with
+temperature. The window is wide because a late code costs reverse charge, which the mean VREC shows, while an early
+code chatters at the end of conduction and costs a terminal spike that fails VCE but hardly moves VREC
+(doc/failures.rst, "Early held code at ss, 0 C with res/cap low"). The settled runs at the held codes start from
+0.385 vpk. The untrimmed figures use code 0 on both comparators and are run on the nominal part alone.
 
 ## Layout
 
@@ -301,7 +306,9 @@ had carried the larger of the PMOS and NMOS sides for both.
 `signoff` (installed on the design machines as `/usr/local/bin/signoff`) is the sign-off tool this project needs.
 `signoff/notrect.toml` holds every row of the specification and the project's own rows, and includes the locked
 `signoff/notrect.limits.toml`. `signoff/notrect_macro.toml` holds the drawn macro (DRC, LVS, extraction and its
-idle current). Only a run that ends in `SIGNOFF PASS` is signed off. The current verdict of notrect.toml is
+idle current). `signoff/notrect_crossing.toml` holds the rectifier testbench at ss, 0 C, 3.78 V with res/cap low,
+at steps of at most 0.5 ns, with the specification's VCE limit and the one-turn-on rows at the codes that the trim
+holds there. Only a run that ends in `SIGNOFF PASS` is signed off. The current verdict of notrect.toml is
 `SIGNOFF OPEN`: every figure that is not met yet, and every part not built yet, stands in `signoff/pending` with
 its reason.
 

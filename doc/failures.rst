@@ -639,11 +639,10 @@ Early held code at ss, 0 C with res/cap low
 -------------------------------------------
 
 At ss, 0 C, 3.78 V with res/cap low (the crossing ss_cold_reslow) the trim readings of comparator A lie within 0.6
-mV from code 4 to code 11, and codes 5 and up turn switch A off before its current ends. The search kept the lowest
-code within 0.3 mV of the best reading, so which code it kept turned on a few microvolts. In run T1
-(``signoff sim signoff/notrect_crossing.toml rectifier``, 0.5 ns steps, the former search) it kept 4/4 and held
-3/3 because code 5 read 7 uV inside that window, with VCE 93.57% and one turn-on a cycle. On the extraction with
-every finger on its own the same search held 7/3.
+mV from code 4 to code 11, and codes 7 and 8 turn switch A off before its current ends (code 5 does not). The
+search kept the lowest code within 0.3 mV of the best reading, so which code it kept turned on a few microvolts. In
+run T1 (``signoff sim signoff/notrect_crossing.toml rectifier``, 0.5 ns steps, the former search) it kept 4/4 and
+held 3/3 because code 5 read 7 uV inside that window, with VCE 93.57% and one turn-on a cycle.
 
 The codes that an early reading leads to fail VCE. Run T2, settled runs of the rectifier testbench at fixed codes at
 that crossing (0 C, 3.78 V, 0.5 ns steps, outside signoff):
@@ -658,10 +657,10 @@ Codes A/B   Turn-ons of A a cycle VCE (%)  PCE (%)  Reverse charge (%)
 
 Cause: an early code opens the switch with up to 0.3 mA still flowing forward. The terminal then rises 0.2 to 0.3 V
 above VREC until the comparator closes the switch again, and that spike sets the peak differential voltage. PCE
-hardly moves, so the mean VREC does not show it, while a late code costs reverse charge that VREC does show. The
-readings at the 1 ns steps of notrect.toml differ from those at 0.5 ns by up to 0.5 mV, more than the former
-window, and 1 ns steps also under-resolve the spike (VCE at 8/4 on the extraction with single fingers read 85.8%
-at 0.5 ns and 82.7% at 0.25 ns over the same 30 cycles).
+hardly moves, so the mean VREC does not show it, while a late code costs reverse charge that VREC does show. At the
+1 ns steps of notrect.toml the differences between the readings of codes 3 to 10 move by up to 0.44 mV against
+those at 0.5 ns, more than the former window, and the spike is under-resolved: VCE at 8/4 reads 89.40% at 1 ns,
+84.59% at 0.5 ns and 82.25% at 0.25 ns (run T2).
 
 Fix (attempt 1): the search keeps the latest code whose reading lies within 1 mV of the best one, twice the
 scatter of the flat top and above the step's effect on the readings, and walks down to that late edge before it
@@ -669,7 +668,8 @@ reads beside the best (``notrect/trim.py``). A late code within the window costs
 readings of every code of comparator A in run T2 with any added scatter of up to 0.3 mV (40 draws in
 ``tests/test_trim.py``) the search keeps code 3 or 4, where the former one kept an early code (5 to 10) in 18 of
 the 40. In run T3 (as T1, with this search) the crossing holds codes 2/2 with one turn-on a cycle, VCE 93.54%, PCE
-87.78%, reverse charge 0.82% and the held turn-off 8.6 ns late, 6.7 ns inside the 2% lateness. The crossing is a row
+87.78%, reverse charge 0.82% and the held turn-off 8.6 ns late, 6.7 ns inside the 2% lateness; a settled run at 2/2 with
+0.25 ns steps reads VCE 93.52% (run T2). The crossing is a row
 of ``signoff/notrect_crossing.toml`` in CI. At ss, 70 C, low drive, sample 20, which held 0/7 with three turn-ons
-and 89.52% VCE in run S5, now holds 0/3 with one turn-on a cycle and 92.80% VCE (the rectifier testbench at 1 ns,
-outside signoff).
+and 89.52% VCE in run S5, now holds 0/3 with one turn-on a cycle and 92.80% VCE (run T6, the rectifier testbench on
+that sample alone at 1 ns, outside signoff).

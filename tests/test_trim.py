@@ -119,8 +119,8 @@ def test_noisy_flat_top_finds_its_latest_code():
 
 
 # Trim readings of comparator A with B at code 0 (rectifier testbench, read_vrec at 0.5 ns steps) at ss, 0 C,
-# res/cap low, in mV. Codes 4 to 11 lie within 0.6 mV, and codes 5 and up turn switch A off before its current
-# ends, so they chatter. Code 3 is 0.97 mV below code 4.
+# res/cap low, in mV. Codes 4 to 11 lie within 0.6 mV; held at the corner, codes 7 and 8 turn switch A on twice a
+# cycle and code 5 once. Code 3 is 0.97 mV below code 4.
 SS_COLD_RESLOW_A = [1616.563, 1618.898, 1620.850, 1622.281, 1623.246, 1622.771, 1623.258, 1622.881,
                     1623.365, 1622.956, 1623.064, 1622.896, 1622.660, 1622.326, 1621.922, 1621.294]
 

@@ -32,8 +32,8 @@ case stands in ``signoff/pending``.
      - An early turn-off leaves current flowing, the terminal jumps by 90 to 190 mV and the switch closes again,
        while VREC differs by under 2 mV between such codes.
      - The trim keeps the latest code within 1 mV of the best reading, the late edge of a flat top, since early
-       codes cost little VREC (0.3 mV kept early codes at ss, 0 C, res/cap low). The rectifier bench counts
-       turn-ons per cycle and prints the turn-off time against zero current.
+       codes cost little VREC. The rectifier bench counts turn-ons per cycle and prints the turn-off time against
+       zero current.
      - vce row with held codes; ``tests/test_trim.py`` flat-top cases; own row ``turn_on_once``; vce and
        turn-on rows at ss, 0 C, res/cap low in ``signoff/notrect_crossing.toml``
    * - DR3

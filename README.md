@@ -162,12 +162,17 @@ the comparator testbench.
 
 ![comparator threshold against code](doc/thresholds.png)
 
-Run S4 is `make crossings` on the circuits of run S3 (doc/crossings.rst): every testbench but startup, once and
-nominal, at seven crossings of process, temperature, drive and passives, 38 minutes with three runs at a time. It
-met every row of the specification at every crossing. The rectifier held codes 3 to 6 with one turn-on a cycle, PCE
-86.0 to 89.6%, VCE 92.8 to 95.6% and reverse charge 0.29 to 0.99%. Two own rows missed at ff, 70 C, 4.62 V with
-res/cap high: switch B at code 6 turned off up to 1.3 ns before zero current (`held_turn_off_late`), and the
-largest step of the comparator's trim was 1.396 times the smallest (`trim_step_spread`, at most 1.3).
+Run T7 is `make crossings` (doc/crossings.rst): every testbench but startup, once and nominal, at seven crossings
+of process, temperature, drive and passives, 24 minutes with six runs at a time on the circuits of run S3 and the
+trim's 1 mV window. Every row of the specification is met at every crossing. The rectifier held codes 2 to 4 with
+one turn-on a cycle, PCE 86.0 to 89.3%, VCE 92.8 to 95.6%, reverse charge 0.53 to 1.40% and the held turn-off 6.0
+to 11.9 ns after zero current, 3.4 ns or more inside the 2% lateness (ff, 0 C, 4.62 V, res/cap high). One own row
+misses at ff, 70 C, 4.62 V with res/cap high: the largest step of the comparator's trim is 1.396 times the smallest
+(`trim_step_spread`, at most 1.3). The earlier run S4 at these crossings, under the 0.3 mV window, was met at ss,
+0 C, res/cap low only by chance: at 0.5 ns steps the former search held 3/3 there because one reading lay 7 uV
+inside its window, and the codes that a reading a few microvolts lower leads to (7/3, 8/4) turn switch A on twice a
+cycle and read VCE 86.72% and 84.59%, against 90% (runs T1 and T2, doc/failures.rst). Under the 1 mV window that
+crossing holds 2/2 with VCE 93.54% (run T3), and it is a row of CI in `signoff/notrect_crossing.toml`.
 
 ## Trim coverage
 

@@ -534,7 +534,8 @@ Trim held an early code on a flat top
 
 In run S1 the rectifier testbench at tt, sample 3, held code 9 on comparator A. That switch turned on three times a
 cycle and VCE read 90.81% at the testbench's 1 ns steps, which under-resolve the terminal spike of a code that
-chatters. An early held code can fail VCE: at ss, 0 C, res/cap low codes 8/4 read 84.59% (entry "Early held code at ss, 0 C with res/cap low", run T2).
+chatters. An early held code can fail VCE: at ss, 0 C, res/cap low codes 8/4 read 84.99% (entry "Early held code at ss, 0 C
+with res/cap low", run T2).
 The other eight samples and every nominal corner held codes 2 to 4 with one turn-on a cycle.
 
 Cause: with the armed turn-off an early code chatters only until the current reaches zero, because a switch that
@@ -632,44 +633,48 @@ gate level at the start of conduction over 30 samples at slow_hot (``gate_open_m
 the precharged VREC of 0.39 vpk and one code a cycle, so a bounce at the start of conduction at the settled VREC
 of the corner is the first thing to check (design review D1).
 
-Fix: not made. The case stands in ``signoff/pending`` (``mismatch_extracted``).
+Fix: not made. Under the trim's 1 mV window (entry "Early held code at ss, 0 C with res/cap low") sample 20 holds
+0/2 with one turn-on a cycle (run T6), so its early-side readings may have caused it. The other samples have not
+been run again, and the case stands in ``signoff/pending`` (``mismatch_extracted``).
 
 
 Early held code at ss, 0 C with res/cap low
 -------------------------------------------
 
 At ss, 0 C, 3.78 V with res/cap low (the crossing ss_cold_reslow) the trim readings of comparator A lie within 0.6
-mV from code 4 to code 11, and codes 7 and 8 turn switch A off before its current ends (code 5 does not). The
-search kept the lowest code within 0.3 mV of the best reading, so which code it kept turned on a few microvolts. In
-run T1 (``signoff sim signoff/notrect_crossing.toml rectifier``, 0.5 ns steps, the former search) it kept 4/4 and
-held 3/3 because code 5 read 7 uV inside that window, with VCE 93.57% and one turn-on a cycle.
+mV from code 4 to code 11, and codes 7 and 8 turn switch A off before its current ends (code 5 turns it on once a
+cycle). The search kept the lowest code within 0.3 mV of the best reading. In run T1 (``signoff sim
+signoff/notrect_crossing.toml rectifier``, 0.5 ns steps, the former search) it kept 4/4 and held 3/3, with VCE
+93.57% and one turn-on a cycle, but a reading of code 5 lower by 0.13 mV would have made it keep code 8 and hold 7.
+Over the readings of every code of comparator A (run T2) with a scatter of up to 0.3 mV added to each (40 draws in
+``tests/test_trim.py``), it keeps an early code (6 to 10) in 12 of the 40.
 
-The codes that an early reading leads to fail VCE. Run T2, settled runs of the rectifier testbench at fixed codes at
-that crossing (0 C, 3.78 V, 0.5 ns steps, outside signoff):
+The codes that an early reading leads to fail VCE. Run T2 is the rectifier testbench's own trim readings and
+settled runs at fixed codes at that crossing (0 C, 3.78 V, 0.5 ns steps unless named), run outside signoff with
+signoff's ngspice settings:
 
 =========== ===================== ======== ======== ===================
 Codes A/B   Turn-ons of A a cycle VCE (%)  PCE (%)  Reverse charge (%)
 =========== ===================== ======== ======== ===================
-8/4         2                     84.59    88.18    0.23
-7/3         2                     86.72    88.01    0.39
-5/4         1                     93.60    88.10    0.23
+8/4         3                     84.99    88.26    0.22
+7/3         2                     86.09    88.12    0.34
+5/4         1                     93.61    88.21    0.21
 =========== ===================== ======== ======== ===================
 
-Cause: an early code opens the switch with up to 0.3 mA still flowing forward. The terminal then rises 0.2 to 0.3 V
-above VREC until the comparator closes the switch again, and that spike sets the peak differential voltage. PCE
-hardly moves, so the mean VREC does not show it, while a late code costs reverse charge that VREC does show. At the
-1 ns steps of notrect.toml the differences between the readings of codes 3 to 10 move by up to 0.44 mV against
-those at 0.5 ns, more than the former window, and the spike is under-resolved: VCE at 8/4 reads 89.40% at 1 ns,
-84.59% at 0.5 ns and 82.25% at 0.25 ns (run T2).
+Cause: an early code opens the switch with current still flowing forward. The terminal then rises above VREC until
+the comparator closes the switch again, and that spike sets the peak differential voltage. PCE hardly moves, so
+the mean VREC does not show it, while a late code costs reverse charge that VREC does show. At the 1 ns steps of
+notrect.toml the differences between the readings of codes 3 to 10 move by up to 0.46 mV against those at 0.5 ns,
+more than the former window, and the spike is under-resolved: VCE at 8/4 reads 89.19% at 1 ns, 84.99% at 0.5 ns and
+81.63% at 0.25 ns (run T2).
 
-Fix (attempt 1): the search keeps the latest code whose reading lies within 1 mV of the best one, twice the
+Fix (attempt 1): the search keeps the latest code whose reading lies within 1 mV of the best one, about twice the
 scatter of the flat top and above the step's effect on the readings, and walks down to that late edge before it
-reads beside the best (``notrect/trim.py``). A late code within the window costs at most 1 mV of VREC. Over the
-readings of every code of comparator A in run T2 with any added scatter of up to 0.3 mV (40 draws in
-``tests/test_trim.py``) the search keeps code 3 or 4, where the former one kept an early code (5 to 10) in 18 of
-the 40. In run T3 (as T1, with this search) the crossing holds codes 2/2 with one turn-on a cycle, VCE 93.54%, PCE
-87.78%, reverse charge 0.82% and the held turn-off 8.6 ns late, 6.7 ns inside the 2% lateness; a settled run at 2/2 with
-0.25 ns steps reads VCE 93.52% (run T2). The crossing is a row
-of ``signoff/notrect_crossing.toml`` in CI. At ss, 70 C, low drive, sample 20, which held 0/7 with three turn-ons
-and 89.52% VCE in run S5, now holds 0/3 with one turn-on a cycle and 92.80% VCE (run T6, the rectifier testbench on
-that sample alone at 1 ns, outside signoff).
+reads beside the best (``notrect/trim.py``). A late code within the window costs at most 1 mV of VREC. Over the same
+40 draws the search keeps code 3 or 4. In run T3 (as T1, with this search) the crossing holds codes 2/2 with one
+turn-on a cycle, VCE 93.54%, PCE 87.78%, reverse charge 0.82% and the held turn-off 8.6 ns late, 6.7 ns inside the
+2% lateness; a settled run at 2/2 with 0.25 ns steps reads VCE 93.54% (run T2). The crossing is a row of
+``signoff/notrect_crossing.toml`` in CI. At ss, 70 C, low drive, sample 20, which held 0/7 with three turn-ons and
+89.52% VCE in run S5, now holds 0/2 with one turn-on a cycle, VCE 92.82% and PCE 88.01% (run T6, the rectifier
+testbench on that sample alone at 1 ns, outside signoff with signoff's ngspice settings); its comparator B read
+within 0.8 mV from code 3 to code 10.

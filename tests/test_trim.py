@@ -119,10 +119,10 @@ def test_noisy_flat_top_finds_its_latest_code():
 
 
 # Trim readings of comparator A with B at code 0 (rectifier testbench, read_vrec at 0.5 ns steps) at ss, 0 C,
-# res/cap low, in mV. Codes 4 to 11 lie within 0.6 mV; held at the corner, codes 7 and 8 turn switch A on twice a
-# cycle and code 5 once. Code 3 is 0.97 mV below code 4.
-SS_COLD_RESLOW_A = [1616.563, 1618.898, 1620.850, 1622.281, 1623.246, 1622.771, 1623.258, 1622.881,
-                    1623.365, 1622.956, 1623.064, 1622.896, 1622.660, 1622.326, 1621.922, 1621.294]
+# res/cap low, in mV. Codes 4 to 11 lie within 0.6 mV; held at the corner, codes 7 and 8 turn switch A on two or
+# three times a cycle and code 5 once. Code 3 is 0.77 mV below code 4.
+SS_COLD_RESLOW_A = [1618.525, 1620.665, 1622.481, 1623.739, 1624.506, 1623.955, 1624.520, 1624.122,
+                    1624.501, 1624.183, 1624.132, 1624.042, 1623.789, 1623.475, 1623.060, 1622.421]
 
 
 @pytest.mark.parametrize("seed", range(40))

@@ -75,10 +75,12 @@ latch.
 
 ## Results
 
-Every figure below is from the drawn layout, from run S3: `.ci/run` in a clean clone of commit d7f60d4 with an
-empty HOME on 2026-12-24, 35 minutes on 8 cores that also carried `make mismatch` and `make crossings` at a lower
-priority. notrect.toml ended in `SIGNOFF OPEN` (26 of 34 rows met, the other 8 in `signoff/pending`, both faults
-caught) and notrect_macro.toml in `SIGNOFF PASS` (DRC, LVS, PEX, iq_macro 12.7 to 20.0 uA, the layout fault).
+Every figure below is from the drawn layout, from run S6: `.ci/run` in a clean clone of commit 9bf6f09 with an
+empty HOME on 2026-12-24, 61 minutes on 8 cores that also carried design runs of the rectifier testbench.
+notrect.toml ended in `SIGNOFF OPEN` (26 of 34 rows met, the other 8 in `signoff/pending`, both faults caught),
+notrect_crossing.toml in `SIGNOFF PASS` and notrect_macro.toml in `SIGNOFF PASS` (DRC, LVS, PEX, iq_macro 12.7 to
+20.0 uA, the layout fault). The block testbenches (switch, comparator, bias_start, idle, halfbridge) give the same
+figures as in run S3 on commit d7f60d4, since only the trim search changed between them.
 The earlier run S1, named below where it is compared, was `make signoff` in the working tree at commit c775cb8 on
 2026-12-23, 48 minutes on 8 cores shared with two design runs, on the comparator before the terminal-qualified
 disarm.
@@ -91,28 +93,28 @@ and plus three sigma of the same 30 samples.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot | slow_hot | fast_cold | From |
 |---|---|---|---|---|---|---|---|---|
-| vrec_tt | ≥ 1.3 ≤ 1.9 | V | 1.625 | - | - | - | - | extracted |
-| vrec | ≥ 1.3 ≤ 1.9 | V | 1.625 | 1.466 | 1.765 | 1.459 | 1.779 | extracted |
-| pce | ≥ 75 | % | (3 samples 88.33 to 89.21) | (3 samples 88.67 to 89.51) | (3 samples 86.26 to 87.22) | - | - | extracted |
-| vce | ≥ 90 | % | (3 samples 94.38 to 94.44) | (3 samples 93.33 to 93.39) | (3 samples 94.68 to 94.75) | - | - | extracted |
-| reverse_charge | ≤ 2 | % | (3 samples 0.4028 to 0.6213) | (3 samples 0.3896 to 0.8434) | (3 samples 0.4146 to 0.8938) | - | - | extracted |
+| vrec_tt | ≥ 1.3 ≤ 1.9 | V | 1.619 | - | - | - | - | extracted |
+| vrec | ≥ 1.3 ≤ 1.9 | V | 1.619 | 1.463 | 1.765 | 1.456 | 1.779 | extracted |
+| pce | ≥ 75 | % | (3 samples 88.33 to 89.04) | (3 samples 88.5 to 89.35) | (3 samples 86.26 to 87.15) | - | - | extracted |
+| vce | ≥ 90 | % | (3 samples 94.37 to 94.41) | (3 samples 93.3 to 93.35) | (3 samples 94.68 to 94.74) | - | - | extracted |
+| reverse_charge | ≤ 2 | % | (3 samples 0.5159 to 1.026) | (3 samples 0.7163 to 0.8434) | (3 samples 0.5926 to 0.8938) | - | - | extracted |
 | reverse_untrimmed | stretch | % | 3.886 | 2.244 | 6.486 | 2.273 | 6.638 | extracted |
-| startup | ≤ 150 | us | 29.9 | 35.63 | 27.07 | 31.58 | 28.02 | extracted |
+| startup | ≤ 150 | us | 29.68 | 35.61 | 27.07 | 31.57 | 28.02 | extracted |
 | iq | ≤ 25 | uA | 12.68 | - | - | - | - | extracted |
 | ron_total | ≤ 130 | Ohm | 65.88 | 96.57 | 57.24 | 99.46 | 47.95 | extracted |
 | comparator_start | ≥ 0.9 ≤ 1.1 |  | 1 | 1 | 1 | 1 | 1 | extracted |
-| pce_crossing | ≥ 75 | % | - | - | - | 88.04 | 88.55 | extracted |
-| vce_crossing | ≥ 90 | % | - | - | - | 92.85 | 95.57 | extracted |
-| reverse_charge_crossing | ≤ 2 | % | - | - | - | 0.2853 | 0.9875 | extracted |
+| pce_crossing | ≥ 75 | % | - | - | - | 87.85 | 88.55 | extracted |
+| vce_crossing | ≥ 90 | % | - | - | - | 92.81 | 95.57 | extracted |
+| reverse_charge_crossing | ≤ 2 | % | - | - | - | 0.5521 | 0.9875 | extracted |
 | trim_search | ≤ 0.5 | points | not measured | | | | | |
 | model_pce | ≤ 3 | points | not measured | | | | | |
-| pce_typ_stretch | ≥ 88 stretch | % | 88.75 | - | - | - | - | extracted |
-| pce_stretch | ≥ 80 stretch | % | 88.75 | 89.09 | 86.69 | 88.04 | 88.55 | extracted |
+| pce_typ_stretch | ≥ 88 stretch | % | 88.51 | - | - | - | - | extracted |
+| pce_stretch | ≥ 80 stretch | % | 88.51 | 88.93 | 86.69 | 87.85 | 88.55 | extracted |
 | turn_on_once | ≤ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted |
 | turn_on_every_cycle | ≥ 1 |  | 1 | 1 | 1 | 1 | 1 | extracted |
 | iq_after_drive | ≤ 40 | uA | 12.68 | 9.416 | 20 | 11.01 | 15.62 | extracted |
-| held_turn_off_late | ≥ 0 | ns | 5.133 | 4.541 | 7.037 | 2.836 | 8.958 | extracted |
-| held_turn_off_in_time | ≥ 0 | ns | 9.777 | 10.46 | 7.649 | 12.25 | 5.606 | extracted |
+| held_turn_off_late | ≥ 0 | ns | 9.029 | 7.446 | 7.037 | 6.182 | 8.958 | extracted |
+| held_turn_off_in_time | ≥ 0 | ns | 5.602 | 7.519 | 7.649 | 8.865 | 5.606 | extracted |
 | turn_on_delay | ≤ 2.5 | ns | (30 samples 0.3394 to 1.816) | (30 samples 1.823 to 2.943) | (30 samples -0.8052 to 1.27) | (30 samples 1.663 to 2.81) | (30 samples -0.8052 to 0.9887) | extracted |
 | turn_on_delay_3sigma | ≤ 2.5 | ns | mean ± 3 sigma 0.2416 to 2.222 | mean ± 3 sigma 1.474 to 2.998 | mean ± 3 sigma -2.084 to 2.358 | mean ± 3 sigma 1.287 to 2.87 | mean ± 3 sigma -1.864 to 2.335 | extracted |
 | turn_on_delay_held | ≤ 2.5 stretch | ns | 1.272 | 2.314 | 0.6124 | 2.07 | 0.645 | extracted |
@@ -130,7 +132,7 @@ and plus three sigma of the same 30 samples.
 | arming_hold | ≥ 3 ≤ 8 | ns | 4.68 | 7.18 | 3.73 | 5.63 | 4.12 | extracted |
 | trim_step_spread | ≤ 1.3 |  | 1.044 | 1.034 | 1.266 | 1.039 | 1.057 | extracted |
 
-| Comparator (comparator testbench, run S3, extracted leaf) | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+| Comparator (comparator testbench, run S6, extracted leaf) | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|
 | V_on (mV) | -65.0 | -45.0 | -86.7 | -53.6 | -78.8 |
 | V_off, code 0 / code 15 (mV) | -24.9 / 61.1 | -14.4 / 53.7 | -36.0 / 68.5 | -17.1 / 62.6 | -34.1 / 61.8 |
@@ -142,20 +144,22 @@ and plus three sigma of the same 30 samples.
 The comparator testbench takes 0.5 ns steps in its runs of codes 0 and 15 since run S1, which moved its turn-on
 delay at slow_cold from 2.29 to 3.08 ns on the same circuit (doc/failures.rst).
 
-Every nominal corner held codes 4/4, and every run, nominal or sample, turned each switch on once a cycle. The held
-turn-off lay 2.8 to 9.0 ns after zero current at the nominal corners and 0.26 to 9.69 ns over every run, against a
-2% lateness of about 15.3 ns. PCE is 86.3 to 89.5%, above the stretch rows' 88% at tt and 80% everywhere. Comparator A and B each drew about 17 to 19 uA from VREC and 9 to 10 uA from the terminal in
-operation at tt (rectifier testbench, samples 1 and 2), against the plan's 10 uA. After 5 us of drive that stops,
-the macro draws 9.4 to 20.0 uA at every corner with both gates at VREC. Every sample of the rectifier rows turned
-on once a cycle (VCE 93.3 to 94.8%). The start-up testbench's t90 is 27.1 to 35.6 us.
+The nominal corners held codes 3/3 (tt, slow_cold, slow_hot) or 4/4 (fast_hot, fast_cold) and the samples codes 2
+to 5, and every run, nominal or sample, turned each switch on once a cycle. The held turn-off lay 6.2 to 9.7 ns
+after zero current at the nominal corners and 5.3 to 10.2 ns over every run, against a 2% lateness of about 15.3
+ns. PCE is 86.3 to 89.3%, above the stretch rows' 88% at tt and 80% everywhere. Comparator A and B each drew about
+15 to 19 uA from VREC and 8 to 10 uA from the terminal in operation at tt (rectifier testbench, samples 1 and 2),
+against the plan's 10 uA. After 5 us of drive that stops, the macro draws 9.4 to 20.0 uA at every corner with both
+gates at VREC. Every sample of the rectifier rows turned on once a cycle (VCE 93.3 to 94.7%). The start-up
+testbench's t90 is 27.1 to 35.6 us.
 
 Still missed, each in `signoff/pending`: the turn-on delay at slow_cold and slow_hot (2.94 and 2.81 ns against
 2.5 ns over 30 samples), and the move of code 13's last turn-off from the trim's condition to the corner (up to
 8.2 ns late and 7.8 ns early against 2 and 3 ns), because code 13 chatters at the end of conduction for most
 samples.
 
-The plots below are from run S3, extracted (`python3 notrect/plots.py` on its run folder, `--source "extracted,
-run S3"`): the rectifier's last three cycles at tt at the held codes, and the turn-off threshold of every code from
+The plots below are from run S6, extracted (`python3 notrect/plots.py` on its run folder, `--source "extracted,
+run S6"`): the rectifier's last three cycles at tt at the held codes, and the turn-off threshold of every code from
 the comparator testbench.
 
 ![rectifier waveforms at tt](doc/rectifier_tt.png)
@@ -168,11 +172,11 @@ trim's 1 mV window. Every row of the specification is met at every crossing. The
 one turn-on a cycle, PCE 86.0 to 89.3%, VCE 92.8 to 95.6%, reverse charge 0.53 to 1.40% and the held turn-off 6.0
 to 11.9 ns after zero current, 3.4 ns or more inside the 2% lateness (ff, 0 C, 4.62 V, res/cap high). One own row
 misses at ff, 70 C, 4.62 V with res/cap high: the largest step of the comparator's trim is 1.396 times the smallest
-(`trim_step_spread`, at most 1.3). The earlier run S4 at these crossings, under the 0.3 mV window, was met at ss,
-0 C, res/cap low only by chance: at 0.5 ns steps the former search held 3/3 there because one reading lay 7 uV
-inside its window, and the codes that a reading a few microvolts lower leads to (7/3, 8/4) turn switch A on twice a
-cycle and read VCE 86.72% and 84.59%, against 90% (runs T1 and T2, doc/failures.rst). Under the 1 mV window that
-crossing holds 2/2 with VCE 93.54% (run T3), and it is a row of CI in `signoff/notrect_crossing.toml`.
+(`trim_step_spread`, at most 1.3). The earlier run S4 at these crossings, under the former 0.3 mV window, held 3/3 at ss, 0
+C, res/cap low, as did that search at 0.5 ns steps (run T1), but a reading of code 5 lower by 0.13 mV would have
+made it hold code 7 on comparator A, and the codes that an early reading leads to (7/3, 8/4) turn switch A on two or three times a cycle
+and read VCE 86.09% and 84.99%, against 90% (runs T1 and T2, doc/failures.rst). Under the 1 mV window that crossing
+holds 2/2 with VCE 93.54% (run T3), and it is a row of CI in `signoff/notrect_crossing.toml`.
 
 ## Trim coverage
 
@@ -204,8 +208,9 @@ out while run S3 shared the machine and were run again with the same seeds, and 
 turned a switch on two or three times a cycle, although their held turn-offs lay 0.9 to 6.2 ns late on average.
 Sample 20 (codes 0/7, three turn-ons) reached only 89.52% VCE against 90%, and samples 20 and 24 turned off up to
 1.8 ns early. The extra turn-ons at late held codes point to a bounce at the start of conduction (design review D1)
-in a part of the mismatch that the half-bridge rows, run at the precharged VREC, do not reach. This stands in
-`signoff/pending` (`mismatch_extracted`).
+in a part of the mismatch that the half-bridge rows, run at the precharged VREC, do not reach. Under the trim's 1 mV
+window sample 20 holds 0/2 with one turn-on a cycle and 92.82% VCE (run T6); the other samples have not been run
+again. This stands in `signoff/pending` (`mismatch_extracted`).
 
 ## Trim
 
@@ -337,31 +342,32 @@ and prints `signoff/pending`. ngspice 45, Magic, Netgen, signoff and the sky130A
 
 ## CPU time
 
-CPU time of each testbench in run S3, from the `cpu_s` figure that the command testbenches print (their own and
-their ngspice runs' CPU time) and, for the plain decks, ngspice's elapsed time on one thread. The idle testbench of
-that run printed no time, so its row is the wall time of its five runs, on a machine that carried more runs beside.
+CPU time of each testbench of notrect.toml in run S6, from the `cpu_s` figure that the command testbenches print
+(their own and their ngspice runs' CPU time) and, for the plain decks, ngspice's elapsed time on one thread.
 
 | Testbench | Runs | CPU minutes |
 |---|---|---|
-| bias_start | 5 | 1.2 |
-| comparator | 5 | 11.1 |
-| halfbridge | 155 | 31.7 |
-| idle | 5 | 4.6 |
-| rectifier | 14 | 117.0 |
-| startup | 5 | 40.7 |
+| bias_start | 5 | 1.5 |
+| comparator | 5 | 12.6 |
+| halfbridge | 155 | 38.0 |
+| idle | 5 | 5.1 |
+| rectifier | 14 | 161.6 |
+| startup | 5 | 52.2 |
 | switch | 5 | 0.0 |
-| all | 194 | 206.4 |
+| all | 194 | 271.1 |
 
-`.ci/run` took 216 CPU-minutes of user and system time in run S3, against 315 in run S1 and the 170 that a
-2-core machine can spend in CI's 120 minutes (`cpu_budget` in `signoff/pending`). Beside the testbenches above it
-holds the macro's idle testbench on the extraction with single fingers (6.7 minutes at three corners), the planted
-faults (2.3 minutes), the extraction and the package installation. The idle testbench ran five macros in one
-transient in run S1. It now runs one macro through the five cases in turn, which gave the same figures to 0.001 uA
-at fast_cold in 84 s instead of 748 s, and 4.4 minutes at fast_hot on the extraction with every finger on its own,
-which had passed 30 minutes before (`signoff sim signoff/notrect.toml idle --corner fast_cold` and `signoff sim
-signoff/notrect_macro.toml idle --corner fast_hot`). A rectifier run is one settled run at code 0 on the nominal
-part alone, 10 to 13 trim evaluations of 30 cycles and one settled run at the held codes, and the trim is about
-three quarters of it. doc/failures.rst lists what else was tried.
+`.ci/run` took 301 CPU-minutes of user and system time in run S6, against 216 in run S3 and the 170 that a 2-core
+machine can spend in CI's 120 minutes (`cpu_budget` in `signoff/pending`). Beside the testbenches above it holds
+the rectifier testbench of notrect_crossing.toml at 0.5 ns steps (17.7 minutes), the macro's idle testbench on the
+extraction with single fingers (8.3 minutes at three corners), the planted faults (2.9 minutes), the extraction and
+the package installation. Run S6 shared the machine with up to eight design runs of the rectifier testbench, and
+the half-bridge testbench, whose circuit and deck did not change, took 38.0 minutes against 31.7 in run S3, so part
+of the rise is the load. The rest is the trim: the 1 mV window reads 11 to 15 codes a run where the former window
+read 10 to 13. The idle testbench runs one macro through its five cases in turn (`signoff sim
+signoff/notrect.toml idle --corner fast_cold` gave the same figures to 0.001 uA as five macros in one transient, in
+84 s instead of 748 s). A rectifier run is one settled run at code 0 on the nominal part alone, the trim
+evaluations of 30 cycles and one settled run at the held codes, and the trim is about three quarters of it.
+doc/failures.rst lists what else was tried.
 
 The settled runs started from 0.375 vpk in run S1 and needed 120 to 130 cycles, because the blanking comparator
 settles at 0.382 to 0.387 vpk. They start from 0.385 vpk since. The rectifier testbench at tt, nominal, gave

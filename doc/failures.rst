@@ -534,17 +534,18 @@ Trim held an early code on a flat top
 
 In run S1 the rectifier testbench at tt, sample 3, held code 9 on comparator A. That switch turned on three times a
 cycle and VCE read 90.81% at the testbench's 1 ns steps, which under-resolve the terminal spike of a code that
-chatters. An early held code can fail VCE: at ss, 0 C, res/cap low codes 8/4 read 84.99% (entry "Early held code at ss, 0 C
-with res/cap low", run T2).
-The other eight samples and every nominal corner held codes 2 to 4 with one turn-on a cycle.
+chatters. An early held code can fail VCE: at ss, 0 C, res/cap low codes 8/4 read 84.99% (entry "Early held code
+at ss, 0 C with res/cap low", run T2). The other eight samples and every nominal corner held codes 2 to 4 with one
+turn-on a cycle.
 
 Cause: with the armed turn-off an early code chatters only until the current reaches zero, because a switch that
 closes again within the hold is restored at the armed threshold, and then stays open. It costs little VREC, so
 the mean VREC no longer falls clearly past the best code. Comparator A of that sample read 1624.66 mV at code 5,
 1621.66 mV at code 9, 1625.15 mV at code 10 and 1624.53 mV at code 11, and the search kept code 10.
 
-Fix: the search's window, in the entry "Early held code at ss, 0 C with res/cap low". Under it the readings above
-keep code 5 or a later one.
+Fix: the search's 1 mV window, in the entry "Early held code at ss, 0 C with res/cap low". Of the readings above,
+code 5 then lies within the window of the best one, so the search keeps code 5 or a lower code (a later
+turn-off).
 
 Idle testbench past its time-out
 --------------------------------

@@ -5,6 +5,7 @@ import pytest
 
 from notrect import trim
 
+
 def ripple(seed=11):
     # deterministic reading noise, well below the tolerance
     rng = np.random.default_rng(seed)

@@ -166,17 +166,18 @@ the comparator testbench.
 
 ![comparator threshold against code](doc/thresholds.png)
 
-Run T7 is `make crossings` (doc/crossings.rst): every testbench but startup, once and nominal, at seven crossings
-of process, temperature, drive and passives, 24 minutes with six runs at a time on the circuits of run S3 and the
+Run T7 is `make crossings` (doc/crossings.rst): every testbench but startup, once and nominal, at seven crossings of
+process, temperature, drive and passives, 24 minutes with six runs at a time on the circuits of run S3 and the
 trim's 1 mV window. Every row of the specification is met at every crossing. The rectifier held codes 2 to 4 with
-one turn-on a cycle, PCE 86.0 to 89.3%, VCE 92.8 to 95.6%, reverse charge 0.53 to 1.40% and the held turn-off 6.0
-to 11.9 ns after zero current, 3.4 ns or more inside the 2% lateness (ff, 0 C, 4.62 V, res/cap high). One own row
+one turn-on a cycle, PCE 86.0 to 89.3%, VCE 92.8 to 95.6%, reverse charge 0.53 to 1.40% and the held turn-off 6.0 to
+11.9 ns after zero current, 3.4 ns or more inside the 2% lateness (ff, 0 C, 4.62 V, res/cap high). One own row
 misses at ff, 70 C, 4.62 V with res/cap high: the largest step of the comparator's trim is 1.396 times the smallest
-(`trim_step_spread`, at most 1.3). The earlier run S4 at these crossings, under the former 0.3 mV window, held 3/3 at ss, 0
-C, res/cap low, as did that search at 0.5 ns steps (run T1), but a reading of code 5 lower by 0.13 mV would have
-made it hold code 7 on comparator A, and the codes that an early reading leads to (7/3, 8/4) turn switch A on two or three times a cycle
-and read VCE 86.09% and 84.99%, against 90% (runs T1 and T2, doc/failures.rst). Under the 1 mV window that crossing
-holds 2/2 with VCE 93.54% (run T3), and it is a row of CI in `signoff/notrect_crossing.toml`.
+(`trim_step_spread`, at most 1.3). The earlier run S4 at these crossings, under the former 0.3 mV window, held 3/3
+at ss, 0 C, res/cap low, as did that search at 0.5 ns steps (run T1), but a reading of code 5 lower by 0.13 mV would
+have made it hold code 7 on comparator A, and the codes that an early reading leads to (7/3, 8/4) turn switch A on
+two or three times a cycle and read VCE 86.09% and 84.99%, against 90% (runs T1 and T2, doc/failures.rst). Under the
+1 mV window that crossing holds 2/2 with VCE 93.54% (run T3), and it is a row of CI in
+`signoff/notrect_crossing.toml`.
 
 ## Trim coverage
 
@@ -214,18 +215,18 @@ again. This stands in `signoff/pending` (`mismatch_extracted`).
 
 ## Trim
 
-The rectifier and startup testbenches first run the trim procedure at 27 C and 4.2 V drive with the corner's
-process and mismatch sample, then hold the codes at the corner. Each evaluation starts from VREC precharged to
-0.39 vpk and reads the mean VREC of cycles 10 to 30. Comparator A is searched with B at code 0, then B with A at
-the code kept for A before the later step, at most eight readings each (`notrect/trim.py`). A search reads codes 0,
-5, 10 and 15, and then takes each next code by the first of three rules that applies: the code just below the
-lowest code read within 1 mV of the best reading, if it is unread (a walk down to the late edge); the unread code
-midway between that lowest code and the best reading; a code beside the best reading. It keeps the lowest code read within 1 mV of the best reading
-(the latest turn-off), and the held code is then stepped one code later (N = 1) for the move of the held code with
-temperature. The window is wide because a late code costs reverse charge, which the mean VREC shows, while an early
-code chatters at the end of conduction and costs a terminal spike that fails VCE but hardly moves VREC
-(doc/failures.rst, "Early held code at ss, 0 C with res/cap low"). The settled runs at the held codes start from
-0.385 vpk. The untrimmed figures use code 0 on both comparators and are run on the nominal part alone.
+The rectifier and startup testbenches first run the trim procedure at 27 C and 4.2 V drive with the corner's process
+and mismatch sample, then hold the codes at the corner. Each evaluation starts from VREC precharged to 0.39 vpk and
+reads the mean VREC of cycles 10 to 30. Comparator A is searched with B at code 0, then B with A at the code kept
+for A before the later step, at most eight readings each (`notrect/trim.py`). A search reads codes 0, 5, 10 and 15,
+and then takes each next code by the first of three rules that applies: the code just below the lowest code read
+within 1 mV of the best reading, if it is unread (a walk down to the late edge); the unread code midway between that
+lowest code and the best reading; a code beside the best reading. It keeps the lowest code read within 1 mV of the
+best reading (the latest turn-off), and the held code is then stepped one code later (N = 1) for the move of the
+held code with temperature. The window is wide because a late code costs reverse charge, which the mean VREC shows,
+while an early code chatters at the end of conduction and costs a terminal spike that fails VCE but hardly moves
+VREC (doc/failures.rst, "Early held code at ss, 0 C with res/cap low"). The settled runs at the held codes start
+from 0.385 vpk. The untrimmed figures use code 0 on both comparators and are run on the nominal part alone.
 
 ## Layout
 
@@ -362,8 +363,8 @@ the rectifier testbench of notrect_crossing.toml at 0.5 ns steps (17.7 minutes),
 extraction with single fingers (8.3 minutes at three corners), the planted faults (2.9 minutes), the extraction and
 the package installation. Run S6 shared the machine with up to eight design runs of the rectifier testbench, and
 the half-bridge testbench, whose circuit and deck did not change, took 38.0 minutes against 31.7 in run S3, so part
-of the rise is the load. The rest is the trim: the 1 mV window reads 11 to 15 codes a run where the former window
-read 10 to 13. The idle testbench runs one macro through its five cases in turn (`signoff sim
+of the rise is the load. The trim also reads more codes: 11 to 15 a run under the 1 mV window, where the former
+window read 10 to 13. The idle testbench runs one macro through its five cases in turn (`signoff sim
 signoff/notrect.toml idle --corner fast_cold` gave the same figures to 0.001 uA as five macros in one transient, in
 84 s instead of 748 s). A rectifier run is one settled run at code 0 on the nominal part alone, the trim
 evaluations of 30 cycles and one settled run at the held codes, and the trim is about three quarters of it.

@@ -626,17 +626,15 @@ Extra turn-ons over mismatch at ss, 70 C, low drive
 
 In run S5 (``make mismatch``) 10 of 30 samples at ss, 70 C, 3.78 V with res/cap high turned a switch on two or
 three times a cycle, and sample 20 (codes 0/7, three turn-ons) reached 89.52% VCE against 90%. Their held
-turn-offs lay 0.9 to 6.2 ns late on average, so the extra turn-ons are not the chatter of an early code. At
-fast_hot every sample turned on once.
+turn-offs lay 0.9 to 6.2 ns late on average. At fast_hot every sample turned on once.
 
-Cause: not found yet. The waveforms of those samples have not been read. The half-bridge rows, which hold the
-gate level at the start of conduction over 30 samples at slow_hot (``gate_open_margin`` at least 0.85 V), run at
-the precharged VREC of 0.39 vpk and one code a cycle, so a bounce at the start of conduction at the settled VREC
-of the corner is the first thing to check (design review D1).
+Cause: the trim, as in the entry "Early held code at ss, 0 C with res/cap low". Sample 20's comparator B read
+within 0.8 mV over the codes read from 3 to 10 (run T6), and the former 0.3 mV window kept code 8 on that flat
+top, an early code that chatters, although the switch's turn-off lay late on average.
 
-Fix: not made. Under the trim's 1 mV window (entry "Early held code at ss, 0 C with res/cap low") sample 20 holds
-0/2 with one turn-on a cycle (run T6), so its early-side readings may have caused it. The other samples have not
-been run again, and the case stands in ``signoff/pending`` (``mismatch_extracted``).
+Fix: the trim's 1 mV window. Run T8 (``python3 notrect/mismatch.py --corners ss_hot_low``, the same 30 samples):
+every sample holds codes 0 to 6 with one turn-on a cycle, VCE 92.74 to 92.84% and the held turn-off 2.1 to 8.9 ns
+late; sample 20 holds 0/2.
 
 
 Early held code at ss, 0 C with res/cap low

@@ -201,17 +201,14 @@ A negative turn-on delay means that the gate reaches half swing before the termi
 turn-on threshold lies 45 to 87 mV below zero. The short reverse current that this causes is part of the rectifier
 rows' reverse charge.
 
-Run S5 is `make mismatch` on the circuits of run S3 (doc/rectifier_mismatch.rst): the rectifier testbench over 30
-samples at fast_hot and at ss, 70 C, low drive with res/cap high (the lock's slow_hot). Four runs at fast_hot timed
-out while run S3 shared the machine and were run again with the same seeds, and the table was then written with
-`--reuse`. At fast_hot every sample held codes 2 to 6 with one turn-on a cycle, VCE 94.68 to 94.77%, reverse charge
-0.37 to 0.89% and a turn-off 3.1 to 9.7 ns late. At ss, 70 C, low drive the samples held codes 0 to 9, and 10 of 30
-turned a switch on two or three times a cycle, although their held turn-offs lay 0.9 to 6.2 ns late on average.
-Sample 20 (codes 0/7, three turn-ons) reached only 89.52% VCE against 90%, and samples 20 and 24 turned off up to
-1.8 ns early. The extra turn-ons at late held codes point to a bounce at the start of conduction (design review D1)
-in a part of the mismatch that the half-bridge rows, run at the precharged VREC, do not reach. Under the trim's 1 mV
-window sample 20 holds 0/2 with one turn-on a cycle and 92.82% VCE (run T6); the other samples have not been run
-again. This stands in `signoff/pending` (`mismatch_extracted`).
+Run T8 is `make mismatch` at ss, 70 C, low drive with res/cap high (the lock's slow_hot) alone (`python3
+notrect/mismatch.py --corners ss_hot_low`, doc/rectifier_mismatch.rst), the rectifier testbench over 30 samples
+under the trim's 1 mV window, 38 minutes on 8 cores. Every sample held codes 0 to 6 with one turn-on a cycle, VCE
+92.74 to 92.84%, PCE 87.12 to 88.30%, reverse charge 0.48 to 0.78% and the held turn-off 2.1 to 8.9 ns after zero
+current. Under the former 0.3 mV window (run S5) 10 of these samples had turned a switch on two or three times a
+cycle and sample 20 had reached only 89.52% VCE (codes 0/7); it now holds 0/2 with 92.82%. fast_hot has not been
+run over 30 samples under the 1 mV window; in run S5 every sample there met every row with one turn-on a cycle.
+This stands in `signoff/pending` (`mismatch_extracted`).
 
 ## Trim
 
